@@ -1,0 +1,60 @@
+# arnica-sense build
+
+SHELL := /bin/bash
+PYTHON ?= python3
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+XSCHEM_NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
+
+.PHONY: all xschem netlists cosim clean
+
+all: xschem netlists cosim
+
+netlists: build/netlist/sense_row.spice
+
+xschem: $(XSCHEM_NETLISTS)
+
+# Netlist one leaf cell. xschem reads cells/xschemrc from its working folder, and
+# each call runs alone because ten started in one second can exit with no netlist.
+build/xschem/%.spice: cells/%.sch cells/xschemrc
+	@mkdir -p build/xschem $(HOME)/.xschem
+	cd cells && ARNICA_CELLS=$(CURDIR)/cells xschem -n -s -q -x \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/build/xschem $*.sch
+	@sed -i '/^\.end$$/d' $@
+	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "missing symbol in $@"; rm -f $@; exit 1; }
+
+cosim: build/arnica_cal.so build/arnica_cal_walk.so build/netlist/calibration_walk.spice
+
+# Build a controller library for d_cosim. vlnggen orders the ports itself and
+# the analog netlist names pins by position, so stop on any other order.
+COSIM_PORTS := din[9:0] dout_low[20:0] dout_high[20:0]
+COSIM_WRAPPER := rtl/arnica_cal_cosim.v
+
+define cosim_library
+	@rm -rf build/cosim/$(1) && mkdir -p build/cosim/$(1)
+	cd build/cosim/$(1) && ngspice vlnggen -- --top-module arnica_cal_cosim \
+	  $(addprefix $(CURDIR)/,$(COSIM_WRAPPER) $(2)) > vlnggen.log 2>&1 \
+	  || { tail -20 vlnggen.log; exit 1; }
+	@ports=$$(cat build/cosim/$(1)/arnica_cal_cosim_obj_dir/{inputs,outputs}.h \
+	  | sed -n 's/^VL_DATA([0-9]*,\([a-z_]*\),\([0-9]*\),\([0-9]*\))/\1[\2:\3]/p' | xargs); \
+	  [ "$$ports" = "$(COSIM_PORTS)" ] || { echo "d_cosim ports are '$$ports', the netlist expects '$(COSIM_PORTS)'"; exit 1; }
+	cp build/cosim/$(1)/arnica_cal_cosim.so $(3)
+endef
+
+build/arnica_cal.so: $(COSIM_WRAPPER) rtl/arnica_cal.sv rtl/sim/sg13g2_lgcp_1.sv
+	$(call cosim_library,controller,rtl/arnica_cal.sv rtl/sim/sg13g2_lgcp_1.sv,$@)
+
+build/arnica_cal_walk.so: $(COSIM_WRAPPER) rtl/tests/arnica_cal_walk.sv
+	$(call cosim_library,walk,rtl/tests/arnica_cal_walk.sv,$@)
+
+build/netlist/calibration_walk.spice: netlist/make_calibration.py
+	@mkdir -p build/netlist
+	$(PYTHON) $< '$$ROOT/build/arnica_cal_walk.so' $@ --name calibration
+
+# The drawn block's schematic: the row and its tile in one file.
+build/netlist/sense_row.spice: build/xschem/sense_amp.spice netlist/sense_row.spice
+	@mkdir -p build/netlist
+	cat $^ > $@
+
+clean:
+	rm -rf build
