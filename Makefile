@@ -5,11 +5,21 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 XSCHEM_NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all xschem netlists cosim clean
+.PHONY: all xschem netlists cosim test macro clean
 
 all: xschem netlists cosim
 
-netlists: build/netlist/sense_row.spice
+# Run the measurement tests, then the whole sign-off.
+test: all
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/arnica.toml | tee build/signoff.log
+	@tail -1 build/signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || { echo "sign-off failed"; exit 1; }
+
+# Run the macro testbench at the typical corner.
+macro: all
+	signoff sim signoff/arnica.toml macro --corner tt
+
+netlists: build/netlist/sense_row.spice build/netlist/macro_stimulus.spice
 
 xschem: $(XSCHEM_NETLISTS)
 
@@ -55,6 +65,11 @@ build/netlist/calibration_walk.spice: netlist/make_calibration.py
 build/netlist/sense_row.spice: build/xschem/sense_amp.spice netlist/sense_row.spice
 	@mkdir -p build/netlist
 	cat $^ > $@
+
+# Macro testbench inputs, typed out from the schedule that the measurement reads.
+build/netlist/macro_stimulus.spice: benches/make_macro_stimulus.py measure/schedule.py
+	@mkdir -p build/netlist
+	$(PYTHON) $< $@
 
 clean:
 	rm -rf build

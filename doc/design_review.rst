@@ -1,0 +1,100 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, by reading it against the specification, the kit and the installed tools. The first round found R1 to R11. The second round found three cases, S1 to S3. Each line gives the failing case, its severity, the fix, and the test or run that covers it. Where nothing covers a case yet, the line says so, and the missing part is in ``signoff/pending``.
+
+First round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - A trial code launched at CLK rise reaches the trim switches about 1 ns later, after SAE, so every decision tests the previous code and the residual offset grows to about 13 mV.
+     - serious
+     - The controller samples Q and launches the next code at CLK fall, so a code has 5 ns plus the SAE delay to settle.
+     - ``sa_cal`` prints ``trim_to_sae_ns`` and ``code_mismatch`` (codes at the TRIM gates against the codes the controller reports). The controller bench with a delayed TRIM model is not written yet.
+   * - R2
+     - The d_cosim shim tests output bits with a 32-bit mask, so bits 31 and up of a wide port carry other bits and three amplifiers calibrate open loop.
+     - serious
+     - No port is wider than 31 bits (one input vector, two output vectors of 21 bits), and ``make cosim`` stops if vlnggen orders the ports differently.
+     - ``tests/test_bridge_walk.py`` walks a single 1 across all 42 outputs through the bridges and checks each one. ``sa_cal`` compares the codes at the gates.
+   * - R3
+     - With the controller's clock gated after READY, a reset after READY is never synchronised and no recalibration follows.
+     - serious
+     - The reset synchroniser and the clock gate's enable run on the ungated clock.
+     - None in the project yet. The controller bench that resets for 1 and 5 cycles after READY is not written yet.
+   * - R4
+     - The macro run was costed at 2,300 devices and without a largest time step, so CI would pass its 120-minute limit.
+     - serious
+     - The macro runs without mismatch, once a corner. Mismatch acts in ``sa_cal`` and ``snm``. The deck caps the step at 0.5 ns. Faults aim at short rows only.
+     - The first macro run at tt and the whole CI run are timed in the README.
+   * - R5
+     - An SAE delay padded for the untrimmed offset gives a 200 to 280 mV split, and a chain that does not copy the decoder path drifts against the wordline.
+     - serious
+     - The SAE chain copies the CLK-to-wordline path stage by stage and adds only the split delay.
+     - ``macro`` prints ``split_sae_mv`` and ``split_sae_weak_mv`` on every read. The model's error probability at that delay is not written yet.
+   * - R6
+     - CAL arriving mid-cycle lets the first write act before READY, and a CAL rise mid-write cuts the wordline.
+     - minor
+     - The core registers CAL at CLK rise with A and WE.
+     - None yet. The short deck that holds WE and data through calibration and reads the word back is not written.
+   * - R7
+     - 15 steps of 1.2 mV fall short of the 25 mV range, and the step moves with overdrive across corners.
+     - minor
+     - Step of 1.8 to 3.3 mV and a range of 27 mV at the smallest step.
+     - ``sa_cal`` prints ``trim_step_mv``, and the ``trim_covers`` row holds the range against each amplifier's pre-trim offset.
+   * - R8
+     - Length mismatch alone gives 6.5 mV of offset at L = 0.13 um, and the input gate was missing from the bitline load.
+     - minor
+     - Input pair L of 0.5 um, and a 45 fF load in the plan and in the bitline equivalent.
+     - ``sa_cal`` reports ``pretrim_mv`` at every corner over four samples.
+   * - R9
+     - With Q held and reads in address order, a read that expects the previous data cannot show an amplifier that never fired.
+     - minor
+     - The read-back order alternates the data (superseded by S3).
+     - ``tests/test_schedule.py`` and the ``read_toggle`` row.
+   * - R10
+     - Bridge levels default to 0 and 1 V, unknown inputs are ignored by the shim, standby read too early includes precharge, and a failed measure keeps its old value.
+     - minor
+     - Bridge levels and thresholds follow ``{vdd}``. Q is checked against the rails at every calibration sample. Standby is averaged from 30 ns after the clock stops. A figure that cannot be found fails the run.
+     - ``tests/test_macro.py`` (undecided outputs, missing SAE, short run, missing and garbled files), and the ``cal_decided`` row.
+   * - R11
+     - Supply current and CLK-to-wordline budgets did not add up with kit-like flip-flops.
+     - minor
+     - Budgets moved to 200 uA and 0.9 ns. The limits stay.
+     - ``macro`` measures ``idd_read_ua`` at tt, and ``benches/timing.sp`` measures CLK to wordline.
+
+Second round
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - Nothing checks the split that the macro delivers when SAE fires. A 4 % tracking error of the SAE chain takes 20 mV from a 30 mV split, the noiseless macro still reads, and ``sa_cal`` forces its own split, so the two benches pass together while a weak cell misreads.
+     - serious
+     - The macro measures the split on the selected pair at SAE on every read and derates it to a 3-sigma weak cell, from read-current probes of the cell's read stack with each device 1 sigma slow.
+     - The ``split_at_sae`` row: ``macro.split_sae_weak_mv`` of at least 20 mV at every corner.
+   * - S2
+     - Writing is never simulated with bitcell mismatch at sf_cold, where a weak access device and a strong pull-up may keep a cell from flipping.
+     - serious
+     - A write bench of one cell with its mux, driver and bitline load.
+     - The ``write_flip`` row (20 mismatch samples at sf_cold) and the ``write_3sigma`` row (access device 3 sigma weak, pull-up 3 sigma strong).
+   * - S3
+     - In the order 1, 0, 1, 3, 2, 5, 4, words 2 and 5 and words 4 and 7 hold equal data, so 14 reads do not toggle Q and an amplifier that never fires passes them.
+     - serious
+     - The order is 1, 0, 1, 3, 2, 4, 5, 7, 6, 8, 9, 11, 10 and so on, whose data alternate on every read.
+     - ``tests/test_schedule.py`` checks that every read toggles every output. The ``read_toggle`` row fails a run in which any read after the first leaves an output unchanged.

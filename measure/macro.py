@@ -1,0 +1,199 @@
+"""Macro testbench figures."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measure import schedule as default_schedule
+from measure.waveform import WaveformError, read
+
+WAVEFORMS = "macro.txt"
+STANDBY_SETTLE = 30e-9
+RAIL_BAND = 0.1
+WEAK_SIGMA = 3
+
+
+class MeasureError(Exception):
+    """A figure that the waveforms cannot give."""
+
+
+def rises(waves, name, vdd, after=None):
+    times = waves.crossings(name, vdd / 2, "rise")
+    return times if after is None else times[times > after]
+
+
+def clock_edges(waves, vdd, plan):
+    """Measured rising edge of every scheduled cycle."""
+    edges = rises(waves, "v(clk)", vdd)
+    if len(edges) != len(plan):
+        raise MeasureError(f"the clock rose {len(edges)} times, the schedule has {len(plan)} cycles")
+    return edges
+
+
+def calibration_cycles(waves, vdd, edges, plan, period):
+    """Clock rises from reset release up to READY, and a check that READY came in time."""
+    release = rises(waves, "v(rst_n)", vdd)
+    if len(release) == 0:
+        raise MeasureError("reset is never released")
+    ready = rises(waves, "v(ready)", vdd, after=release[0])
+    if len(ready) == 0:
+        raise MeasureError("READY never rises after reset release")
+    first_access = next(i for i, cycle in enumerate(plan) if cycle.phase not in ("reset", "calibration"))
+    if ready[0] > edges[first_access]:
+        raise MeasureError(f"READY rises at {ready[0] * 1e9:.2f} ns, after the first access")
+    counted = edges[(edges > release[0] - period / 4) & (edges <= ready[0])]
+    return len(counted)
+
+
+def undecided_samples(waves, vdd, edges, plan, period, bits):
+    """Calibration decisions that sit away from both rails when the controller samples them."""
+    count = 0
+    for cycle, start in zip(plan, edges):
+        if cycle.phase != "calibration":
+            continue
+        sample = start + period / 2
+        if level(waves.at("v(cal)", sample), vdd) != 1:
+            continue
+        values = [waves.at(f"v(q{bit})", sample) for bit in range(bits)]
+        count += sum(level(value, vdd) is None for value in values)
+    return count
+
+
+def level(value, vdd):
+    """Logic level of a sampled output, or None inside the rails' 10 % bands."""
+    if value <= RAIL_BAND * vdd:
+        return 0
+    if value >= (1 - RAIL_BAND) * vdd:
+        return 1
+    return None
+
+
+def reads(waves, vdd, edges, plan, period, bits):
+    """Errors, toggles, access times and splits at SAE of every read."""
+    errors = 0
+    untoggled = 0
+    access = []
+    splits = []
+    first = True
+    enables = waves.crossings("v(xcore.sae)", vdd / 2, "rise")
+    for cycle, start in zip(plan, edges):
+        if not cycle.phase.startswith("read"):
+            continue
+
+        # a system flip-flop samples at the next rising edge
+        sample = edges[cycle.index + 1] if cycle.index + 1 < len(edges) else start + period
+
+        # sense enable of this cycle
+        sae = enables[(enables > start) & (enables < start + period / 2)]
+        if len(sae) == 0:
+            raise MeasureError(f"SAE does not fire in the read at {start * 1e9:.1f} ns")
+
+        # data, toggles and last crossing
+        last = 0.0
+        toggled = True
+        for bit in range(bits):
+            name = f"v(q{bit})"
+            expected = (cycle.data >> bit) & 1
+            if level(waves.at(name, sample), vdd) != expected:
+                errors += 1
+            crossing = waves.crossings(name, vdd / 2)
+            crossing = crossing[(crossing > start) & (crossing < sample)]
+            if len(crossing) == 0:
+                toggled = False
+            else:
+                last = max(last, crossing[-1] - start)
+        if not toggled and not first:
+            untoggled += 1
+        if toggled:
+            access.append(last)
+
+        # split on the selected pair when SAE fires
+        column_low = cycle.address & 1
+        for bit in range(bits):
+            column = 2 * bit + column_low
+            split = waves.at(f"v(xcore.bl{column})", sae[0]) - waves.at(f"v(xcore.blb{column})", sae[0])
+            expected = (cycle.data >> bit) & 1
+            splits.append(split if expected else -split)
+        first = False
+    if not access:
+        raise MeasureError("no read toggled its outputs")
+    return errors, untoggled, access, splits
+
+
+def weak_cell_ratio(waves):
+    """Read current of a 3-sigma weak cell over the nominal cell's, from the probes."""
+    nominal = abs(float(np.median(waves["i(vprobe_nominal)"])))
+    access = abs(float(np.median(waves["i(vprobe_access)"])))
+    pulldown = abs(float(np.median(waves["i(vprobe_pulldown)"])))
+    if not nominal > 0 or access >= nominal or pulldown >= nominal:
+        raise MeasureError("read-current probes do not fall with a slower device")
+    sigma = math.hypot(nominal - access, nominal - pulldown)
+    ratio = 1 - WEAK_SIGMA * sigma / nominal
+    if ratio <= 0:
+        raise MeasureError("the 3-sigma weak cell reads no current")
+    return ratio
+
+
+def average_current(waves, start, end):
+    """Mean current drawn from the core supply between two times."""
+    if not waves.time[0] <= start < end <= waves.time[-1]:
+        raise MeasureError(f"{start * 1e9:.1f} to {end * 1e9:.1f} ns lies outside the run")
+    grid = np.linspace(start, end, 2001)
+    current = -np.interp(grid, waves.time, waves["i(vcore)"])
+    return float(np.trapezoid(current, grid) / (end - start))
+
+
+def figures(waves, vdd, plan, period, stop, bits):
+    if waves.time[-1] < stop * 0.999:
+        raise MeasureError(f"the run ends at {waves.time[-1] * 1e9:.1f} ns, before {stop * 1e9:.1f} ns")
+    edges = clock_edges(waves, vdd, plan)
+    result = {"cal_cycles": calibration_cycles(waves, vdd, edges, plan, period)}
+    result["q_undecided"] = undecided_samples(waves, vdd, edges, plan, period, bits)
+    errors, untoggled, access, splits = reads(waves, vdd, edges, plan, period, bits)
+    result["errors"] = errors
+    result["untoggled_reads"] = untoggled
+    if untoggled == 0:
+        result["t_access_ns"] = max(access) * 1e9
+    worst = min(splits)
+    result["split_sae_mv"] = worst * 1e3
+    result["split_sae_weak_mv"] = worst * weak_cell_ratio(waves) * 1e3
+
+    alternating = [i for i, cycle in enumerate(plan) if cycle.phase == "read alternating"]
+    if not alternating:
+        raise MeasureError("the schedule has no alternating reads")
+    result["idd_read_ua"] = average_current(waves, edges[alternating[0]],
+                                            edges[alternating[-1]] + period) * 1e6
+    quiet = edges[-1] + period / 2 + STANDBY_SETTLE
+    result["idd_standby_ua"] = average_current(waves, quiet, stop) * 1e6
+    return result
+
+
+def main(argv):
+    folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ""))
+    vdd_text = os.environ.get("SIGNOFF_VDD", "")
+    if not str(folder) or not folder.is_dir():
+        print("macro: no run folder (SIGNOFF_DIR)", file=sys.stderr)
+        return 2
+    try:
+        vdd = float(vdd_text)
+    except ValueError:
+        print(f"macro: no supply voltage in SIGNOFF_VDD ('{vdd_text}')", file=sys.stderr)
+        return 2
+    try:
+        waves = read(folder / WAVEFORMS)
+        print(f"macro: {len(waves.time)} points read from {folder}", file=sys.stderr)
+        result = figures(waves, vdd, default_schedule.cycles(), default_schedule.PERIOD,
+                         default_schedule.stop_time(), default_schedule.BITS)
+    except (MeasureError, WaveformError) as error:
+        print(f"macro: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,114 @@
+"""Macro testbench figures on waveforms of known answer."""
+
+import importlib.util
+import pathlib
+import shutil
+
+import numpy as np
+import pytest
+
+from measure import macro
+from measure.waveform import WaveformError, read
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+spec = importlib.util.spec_from_file_location("make_macro_cases", CASES / "make_macro_cases.py")
+cases = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(cases)
+
+WEAK_RATIO = 1 - 3 * np.hypot(2.0, 1.0) / 20.0
+
+
+def figures(name, waves=None):
+    waves = waves or read(CASES / name)
+    return macro.figures(waves, cases.VDD, cases.short_plan(), cases.PERIOD, cases.STOP, cases.BITS)
+
+
+@pytest.mark.parametrize("name", ["macro_worst_last.txt", "macro_worst_first.txt"])
+def test_known_figures(name):
+    result = figures(name)
+    print(name, result)
+    assert result["errors"] == 0
+    assert result["untoggled_reads"] == 0
+    assert result["cal_cycles"] == 2
+    assert result["q_undecided"] == 0
+    assert result["t_access_ns"] == pytest.approx(2.1, abs=0.01)
+    assert result["split_sae_mv"] == pytest.approx(30.0, abs=0.3)
+    assert result["split_sae_weak_mv"] == pytest.approx(30.0 * WEAK_RATIO, abs=0.3)
+    assert result["idd_read_ua"] == pytest.approx(100.0, rel=0.01)
+    assert result["idd_standby_ua"] == pytest.approx(1.0, rel=0.01)
+
+
+def test_wrong_data_counts_errors():
+    waves = read(CASES / "macro_worst_last.txt")
+    waves.signals["v(q0)"] = cases.VDD - waves.signals["v(q0)"]
+    result = figures(None, waves)
+    print(result)
+    assert result["errors"] == 4
+
+
+def test_held_output_is_untoggled():
+    waves = read(CASES / "macro_worst_last.txt")
+    late = waves.time > 69e-9
+    waves.signals["v(q1)"] = np.where(late, cases.VDD, waves.signals["v(q1)"])
+    result = figures(None, waves)
+    print(result)
+    assert result["untoggled_reads"] == 3
+    assert "t_access_ns" not in result
+
+
+def test_split_of_the_wrong_sign_is_negative():
+    waves = read(CASES / "macro_worst_last.txt")
+    swap = waves.signals["v(xcore.bl0)"].copy()
+    waves.signals["v(xcore.bl0)"] = waves.signals["v(xcore.blb0)"]
+    waves.signals["v(xcore.blb0)"] = swap
+    result = figures(None, waves)
+    print(result)
+    assert result["split_sae_mv"] < -29
+
+
+def test_middle_level_output_is_undecided():
+    waves = read(CASES / "macro_worst_last.txt")
+    during = (waves.time > 31e-9) & (waves.time < 36e-9)
+    waves.signals["v(q1)"] = np.where(during, cases.VDD / 2, waves.signals["v(q1)"])
+    result = figures(None, waves)
+    assert result["q_undecided"] == 1
+
+
+def test_missing_sense_enable_fails():
+    waves = read(CASES / "macro_worst_last.txt")
+    waves.signals["v(xcore.sae)"] = np.zeros_like(waves.time)
+    with pytest.raises(macro.MeasureError):
+        figures(None, waves)
+
+
+def test_short_run_fails():
+    waves = read(CASES / "macro_worst_last.txt")
+    keep = waves.time < 120e-9
+    waves.time = waves.time[keep]
+    waves.signals = {name: values[keep] for name, values in waves.signals.items()}
+    with pytest.raises(macro.MeasureError):
+        figures(None, waves)
+
+
+def test_missing_and_garbled_files_fail(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert macro.main(["macro", str(tmp_path)]) == 1
+    text = (CASES / "macro_worst_last.txt").read_text().splitlines()
+    text[5] = text[5].replace("e", "x", 1)
+    (tmp_path / macro.WAVEFORMS).write_text("\n".join(text) + "\n")
+    assert macro.main(["macro", str(tmp_path)]) == 1
+    with pytest.raises(WaveformError):
+        read(tmp_path / macro.WAVEFORMS)
+
+
+def test_missing_signal_fails():
+    waves = read(CASES / "macro_worst_last.txt")
+    del waves.signals["i(vprobe_access)"]
+    with pytest.raises(WaveformError):
+        figures(None, waves)
+
+
+def test_no_supply_voltage_fails(tmp_path, monkeypatch):
+    shutil.copy(CASES / "macro_worst_last.txt", tmp_path / macro.WAVEFORMS)
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    assert macro.main(["macro", str(tmp_path)]) == 2
