@@ -1,0 +1,26 @@
+v {xschem version=3.4.5 file_version=1.2}
+K {type=subcircuit format="@name @pinlist @symname" template="name=x1"}
+L 4 -40 -40 40 -40 {}
+L 4 -40 40 40 40 {}
+L 4 -40 -40 -40 40 {}
+L 4 40 -40 40 40 {}
+T {@symname} -30 -60 0 0 0.2 0.2 {}
+T {@name} -30 45 0 0 0.2 0.2 {}
+L 4 -60 -20 -40 -20 {}
+T {A} -35 -26 0 0 0.15 0.15 {}
+L 4 -60 0 -40 0 {}
+T {B} -35 -6 0 0 0.15 0.15 {}
+L 4 -60 20 -40 20 {}
+T {C} -35 14 0 0 0.15 0.15 {}
+L 4 40 -20 60 -20 {}
+T {Y} 35 -26 0 1 0.15 0.15 {}
+L 4 0 -60 0 -40 {}
+T {VDD} 5 -58 0 0 0.15 0.15 {}
+L 4 0 60 0 40 {}
+T {VSS} 5 46 0 0 0.15 0.15 {}
+B 5 -62.5 -22.5 -57.5 -17.5 {name=A dir=in}
+B 5 -62.5 -2.5 -57.5 2.5 {name=B dir=in}
+B 5 -62.5 17.5 -57.5 22.5 {name=C dir=in}
+B 5 57.5 -22.5 62.5 -17.5 {name=Y dir=out}
+B 5 -2.5 -62.5 2.5 -57.5 {name=VDD dir=inout}
+B 5 -2.5 57.5 2.5 62.5 {name=VSS dir=inout}
