@@ -5,9 +5,15 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 XSCHEM_NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all xschem netlists cosim test macro clean
+.PHONY: all setup xschem netlists cosim test macro clean
 
 all: xschem netlists cosim
+
+# Install the system and Python packages that the build and tests use.
+setup:
+	DEBIAN_FRONTEND=noninteractive apt-get update -qq
+	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make g++ patch > /dev/null
+	$(PYTHON) -m pip install -q -r requirements.txt
 
 # Run the measurement tests, then the whole sign-off.
 test: all
