@@ -92,7 +92,13 @@ vshift_d_pulldown probe_g_pulldown VDDB -0.0153
 xprobe_a_pulldown probe_bl_pulldown probe_wl_pulldown probe_q_pulldown 0 sg13_lv_nmos w=0.2u l=0.13u as=0.052p ad=0.052p ps=0.92u pd=0.92u
 xprobe_d_pulldown probe_q_pulldown probe_g_pulldown 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.13p ad=0.13p ps=1.52u pd=1.52u
 
+* Use KLU and the default relative tolerance: the macro's splits are tens of millivolts or more,
+* and the sense row's offsets are measured in the sense-row bench at a tighter tolerance.
+.option reltol=1e-3 klu
+
 .control
+* Keep XSPICE from cutting the truncation tolerance to 1 for the controller's events.
+set xtrtol=7
 save v(clk) v(rst_n) v(cal) v(ready) v(xcore.sae) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 save i(vcore) i(vprobe_nominal) i(vprobe_access) i(vprobe_pulldown)
 save v(xcore.bl0) v(xcore.blb0) v(xcore.bl1) v(xcore.blb1) v(xcore.bl2) v(xcore.blb2) v(xcore.bl3) v(xcore.blb3) v(xcore.bl4) v(xcore.blb4) v(xcore.bl5) v(xcore.blb5) v(xcore.bl6) v(xcore.blb6) v(xcore.bl7) v(xcore.blb7)

@@ -124,6 +124,9 @@ def wrap(prefix, words):
         line += " " + w
     out.append(line)
     return out
+a("* KLU for the large sparse matrix of the row and its columns")
+a(".option klu")
+a("")
 a(".control")
 L.extend(wrap("save", nodes))
 a("* Keep the usual trtol: the XSPICE devices would cut it to 1 and double the steps")
