@@ -5,7 +5,7 @@ import sys
 short = len(sys.argv) > 2 and sys.argv[2] == "short"
 T = 10  # ns
 # schedule in cycles
-A0, NA, RA = 1, 24, 36      # pre-trim ramp
+A0, NA, RA = 1, 32, 48      # pre-trim ramp
 if short: NA, RA = 8, 8
 B0 = A0 + NA; NB = 8
 C0 = B0 + NB; NC, RC = 20, 5
