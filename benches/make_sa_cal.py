@@ -8,7 +8,7 @@ T = 10  # ns
 A0, NA, RA = 1, 32, 48      # pre-trim ramp
 if short: NA, RA = 8, 8
 B0 = A0 + NA; NB = 8
-C0 = B0 + NB; NC, RC = 20, 5
+C0 = B0 + NB; NC, RC = 20, 8
 if short: NC, RC = 8, 4
 D0 = C0 + NC + 1
 SIZES = [20, 10, 5, 4, 3]

@@ -84,7 +84,7 @@ C {lab_pin.sym} -1480 -400 0 0 {name=l46 lab=VDD}
 C {lab_pin.sym} -1480 -430 0 0 {name=l47 lab=X}
 C {lab_pin.sym} -1480 -370 0 0 {name=l48 lab=OFFX}
 T {always on: one fixed load on X gives a deliberate offset toward Q=0 of about one trim step, so a balanced latch never hangs metastable with INP = INN. The trim removes it.} -1430 -420 0 0 0.2 0.2 {}
-C {lv_nmos.sym} -1500 -250 0 0 {name=MOFFXC w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} -1500 -250 0 0 {name=MOFFXC w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -1520 -250 0 0 {name=l49 lab=OFFX}
 C {lab_pin.sym} -1480 -250 0 0 {name=l50 lab=VSS}
 C {lab_pin.sym} -1480 -280 0 0 {name=l51 lab=VSS}
@@ -95,7 +95,7 @@ C {lab_pin.sym} -1080 -400 0 0 {name=l54 lab=VDD}
 C {lab_pin.sym} -1080 -430 0 0 {name=l55 lab=Y}
 C {lab_pin.sym} -1080 -370 0 0 {name=l56 lab=OFFY}
 T {held off: matches the junction load of MOFFX on Y} -1030 -420 0 0 0.2 0.2 {}
-C {lv_nmos.sym} -1100 -250 0 0 {name=MOFFYC w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} -1100 -250 0 0 {name=MOFFYC w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -1120 -250 0 0 {name=l57 lab=OFFY}
 C {lab_pin.sym} -1080 -250 0 0 {name=l58 lab=VSS}
 C {lab_pin.sym} -1080 -280 0 0 {name=l59 lab=VSS}
@@ -107,18 +107,18 @@ C {lab_pin.sym} -1480 300 0 0 {name=l62 lab=VDD}
 C {lab_pin.sym} -1480 270 0 0 {name=l63 lab=X}
 C {lab_pin.sym} -1480 330 0 0 {name=l64 lab=CX0}
 T {unit switch: PMOS passes VDD, so the unit loads its node from the start of the discharge} -1430 280 0 0 0.2 0.2 {}
-C {lv_nmos.sym} -1500 450 0 0 {name=MCX0 w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} -1500 450 0 0 {name=MCX0 w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -1520 450 0 0 {name=l65 lab=CX0}
 C {lab_pin.sym} -1480 450 0 0 {name=l66 lab=VSS}
 C {lab_pin.sym} -1480 420 0 0 {name=l67 lab=VSS}
 C {lab_pin.sym} -1480 480 0 0 {name=l68 lab=VSS}
-T {smallest gate capacitor: with the fixed load MFX it sets the trim step} -1430 430 0 0 0.2 0.2 {}
+T {unit gate capacitor, widened to 0.3 um so that 15 steps cover the offset spread. At 0.15 um the step was 1.9 to 2.1 mV at ss_hot in the sense-row testbench, a range of 28 to 33 mV against a pre-trim offset near -36 mV. With 0.3 um units the same testbench gave 2.7 to 2.9 mV at ss_hot and a least margin of 6.9 mV. The cross-coupled pairs stay at 1/0.13 um because SAE to Q has little slack.} -1430 430 0 0 0.2 0.2 {}
 C {lv_pmos.sym} -1300 300 0 0 {name=MSX1 w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -1320 300 0 0 {name=l69 lab=ENX_N1}
 C {lab_pin.sym} -1280 300 0 0 {name=l70 lab=VDD}
 C {lab_pin.sym} -1280 270 0 0 {name=l71 lab=X}
 C {lab_pin.sym} -1280 330 0 0 {name=l72 lab=CX1}
-C {lv_nmos.sym} -1300 450 0 0 {name=MCX1 w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} -1300 450 0 0 {name=MCX1 w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -1320 450 0 0 {name=l73 lab=CX1}
 C {lab_pin.sym} -1280 450 0 0 {name=l74 lab=VSS}
 C {lab_pin.sym} -1280 420 0 0 {name=l75 lab=VSS}
@@ -128,7 +128,7 @@ C {lab_pin.sym} -1120 300 0 0 {name=l77 lab=ENX_N1}
 C {lab_pin.sym} -1080 300 0 0 {name=l78 lab=VDD}
 C {lab_pin.sym} -1080 270 0 0 {name=l79 lab=X}
 C {lab_pin.sym} -1080 330 0 0 {name=l80 lab=CX2}
-C {lv_nmos.sym} -1100 450 0 0 {name=MCX2 w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} -1100 450 0 0 {name=MCX2 w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -1120 450 0 0 {name=l81 lab=CX2}
 C {lab_pin.sym} -1080 450 0 0 {name=l82 lab=VSS}
 C {lab_pin.sym} -1080 420 0 0 {name=l83 lab=VSS}
@@ -138,7 +138,7 @@ C {lab_pin.sym} -920 300 0 0 {name=l85 lab=ENX_N2}
 C {lab_pin.sym} -880 300 0 0 {name=l86 lab=VDD}
 C {lab_pin.sym} -880 270 0 0 {name=l87 lab=X}
 C {lab_pin.sym} -880 330 0 0 {name=l88 lab=CX3}
-C {lv_nmos.sym} -900 450 0 0 {name=MCX3 w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} -900 450 0 0 {name=MCX3 w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -920 450 0 0 {name=l89 lab=CX3}
 C {lab_pin.sym} -880 450 0 0 {name=l90 lab=VSS}
 C {lab_pin.sym} -880 420 0 0 {name=l91 lab=VSS}
@@ -148,7 +148,7 @@ C {lab_pin.sym} -720 300 0 0 {name=l93 lab=ENX_N2}
 C {lab_pin.sym} -680 300 0 0 {name=l94 lab=VDD}
 C {lab_pin.sym} -680 270 0 0 {name=l95 lab=X}
 C {lab_pin.sym} -680 330 0 0 {name=l96 lab=CX4}
-C {lv_nmos.sym} -700 450 0 0 {name=MCX4 w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} -700 450 0 0 {name=MCX4 w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -720 450 0 0 {name=l97 lab=CX4}
 C {lab_pin.sym} -680 450 0 0 {name=l98 lab=VSS}
 C {lab_pin.sym} -680 420 0 0 {name=l99 lab=VSS}
@@ -158,7 +158,7 @@ C {lab_pin.sym} -520 300 0 0 {name=l101 lab=ENX_N2}
 C {lab_pin.sym} -480 300 0 0 {name=l102 lab=VDD}
 C {lab_pin.sym} -480 270 0 0 {name=l103 lab=X}
 C {lab_pin.sym} -480 330 0 0 {name=l104 lab=CX5}
-C {lv_nmos.sym} -500 450 0 0 {name=MCX5 w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} -500 450 0 0 {name=MCX5 w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -520 450 0 0 {name=l105 lab=CX5}
 C {lab_pin.sym} -480 450 0 0 {name=l106 lab=VSS}
 C {lab_pin.sym} -480 420 0 0 {name=l107 lab=VSS}
@@ -168,7 +168,7 @@ C {lab_pin.sym} -320 300 0 0 {name=l109 lab=ENX_N2}
 C {lab_pin.sym} -280 300 0 0 {name=l110 lab=VDD}
 C {lab_pin.sym} -280 270 0 0 {name=l111 lab=X}
 C {lab_pin.sym} -280 330 0 0 {name=l112 lab=CX6}
-C {lv_nmos.sym} -300 450 0 0 {name=MCX6 w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} -300 450 0 0 {name=MCX6 w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -320 450 0 0 {name=l113 lab=CX6}
 C {lab_pin.sym} -280 450 0 0 {name=l114 lab=VSS}
 C {lab_pin.sym} -280 420 0 0 {name=l115 lab=VSS}
@@ -178,7 +178,7 @@ C {lab_pin.sym} -120 300 0 0 {name=l117 lab=ENX_N3}
 C {lab_pin.sym} -80 300 0 0 {name=l118 lab=VDD}
 C {lab_pin.sym} -80 270 0 0 {name=l119 lab=X}
 C {lab_pin.sym} -80 330 0 0 {name=l120 lab=CX7}
-C {lv_nmos.sym} -100 450 0 0 {name=MCX7 w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} -100 450 0 0 {name=MCX7 w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -120 450 0 0 {name=l121 lab=CX7}
 C {lab_pin.sym} -80 450 0 0 {name=l122 lab=VSS}
 C {lab_pin.sym} -80 420 0 0 {name=l123 lab=VSS}
@@ -188,7 +188,7 @@ C {lab_pin.sym} 80 300 0 0 {name=l125 lab=ENX_N3}
 C {lab_pin.sym} 120 300 0 0 {name=l126 lab=VDD}
 C {lab_pin.sym} 120 270 0 0 {name=l127 lab=X}
 C {lab_pin.sym} 120 330 0 0 {name=l128 lab=CX8}
-C {lv_nmos.sym} 100 450 0 0 {name=MCX8 w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} 100 450 0 0 {name=MCX8 w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 80 450 0 0 {name=l129 lab=CX8}
 C {lab_pin.sym} 120 450 0 0 {name=l130 lab=VSS}
 C {lab_pin.sym} 120 420 0 0 {name=l131 lab=VSS}
@@ -198,7 +198,7 @@ C {lab_pin.sym} 280 300 0 0 {name=l133 lab=ENX_N3}
 C {lab_pin.sym} 320 300 0 0 {name=l134 lab=VDD}
 C {lab_pin.sym} 320 270 0 0 {name=l135 lab=X}
 C {lab_pin.sym} 320 330 0 0 {name=l136 lab=CX9}
-C {lv_nmos.sym} 300 450 0 0 {name=MCX9 w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} 300 450 0 0 {name=MCX9 w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 450 0 0 {name=l137 lab=CX9}
 C {lab_pin.sym} 320 450 0 0 {name=l138 lab=VSS}
 C {lab_pin.sym} 320 420 0 0 {name=l139 lab=VSS}
@@ -208,7 +208,7 @@ C {lab_pin.sym} 480 300 0 0 {name=l141 lab=ENX_N3}
 C {lab_pin.sym} 520 300 0 0 {name=l142 lab=VDD}
 C {lab_pin.sym} 520 270 0 0 {name=l143 lab=X}
 C {lab_pin.sym} 520 330 0 0 {name=l144 lab=CX10}
-C {lv_nmos.sym} 500 450 0 0 {name=MCX10 w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} 500 450 0 0 {name=MCX10 w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 450 0 0 {name=l145 lab=CX10}
 C {lab_pin.sym} 520 450 0 0 {name=l146 lab=VSS}
 C {lab_pin.sym} 520 420 0 0 {name=l147 lab=VSS}
@@ -218,7 +218,7 @@ C {lab_pin.sym} 680 300 0 0 {name=l149 lab=ENX_N3}
 C {lab_pin.sym} 720 300 0 0 {name=l150 lab=VDD}
 C {lab_pin.sym} 720 270 0 0 {name=l151 lab=X}
 C {lab_pin.sym} 720 330 0 0 {name=l152 lab=CX11}
-C {lv_nmos.sym} 700 450 0 0 {name=MCX11 w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} 700 450 0 0 {name=MCX11 w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 450 0 0 {name=l153 lab=CX11}
 C {lab_pin.sym} 720 450 0 0 {name=l154 lab=VSS}
 C {lab_pin.sym} 720 420 0 0 {name=l155 lab=VSS}
@@ -228,7 +228,7 @@ C {lab_pin.sym} 880 300 0 0 {name=l157 lab=ENX_N3}
 C {lab_pin.sym} 920 300 0 0 {name=l158 lab=VDD}
 C {lab_pin.sym} 920 270 0 0 {name=l159 lab=X}
 C {lab_pin.sym} 920 330 0 0 {name=l160 lab=CX12}
-C {lv_nmos.sym} 900 450 0 0 {name=MCX12 w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} 900 450 0 0 {name=MCX12 w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 880 450 0 0 {name=l161 lab=CX12}
 C {lab_pin.sym} 920 450 0 0 {name=l162 lab=VSS}
 C {lab_pin.sym} 920 420 0 0 {name=l163 lab=VSS}
@@ -238,7 +238,7 @@ C {lab_pin.sym} 1080 300 0 0 {name=l165 lab=ENX_N3}
 C {lab_pin.sym} 1120 300 0 0 {name=l166 lab=VDD}
 C {lab_pin.sym} 1120 270 0 0 {name=l167 lab=X}
 C {lab_pin.sym} 1120 330 0 0 {name=l168 lab=CX13}
-C {lv_nmos.sym} 1100 450 0 0 {name=MCX13 w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} 1100 450 0 0 {name=MCX13 w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1080 450 0 0 {name=l169 lab=CX13}
 C {lab_pin.sym} 1120 450 0 0 {name=l170 lab=VSS}
 C {lab_pin.sym} 1120 420 0 0 {name=l171 lab=VSS}
@@ -248,7 +248,7 @@ C {lab_pin.sym} 1280 300 0 0 {name=l173 lab=ENX_N3}
 C {lab_pin.sym} 1320 300 0 0 {name=l174 lab=VDD}
 C {lab_pin.sym} 1320 270 0 0 {name=l175 lab=X}
 C {lab_pin.sym} 1320 330 0 0 {name=l176 lab=CX14}
-C {lv_nmos.sym} 1300 450 0 0 {name=MCX14 w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} 1300 450 0 0 {name=MCX14 w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 450 0 0 {name=l177 lab=CX14}
 C {lab_pin.sym} 1320 450 0 0 {name=l178 lab=VSS}
 C {lab_pin.sym} 1320 420 0 0 {name=l179 lab=VSS}
@@ -258,7 +258,7 @@ C {lab_pin.sym} -1520 650 0 0 {name=l181 lab=ENY_N0}
 C {lab_pin.sym} -1480 650 0 0 {name=l182 lab=VDD}
 C {lab_pin.sym} -1480 620 0 0 {name=l183 lab=Y}
 C {lab_pin.sym} -1480 680 0 0 {name=l184 lab=CY0}
-C {lv_nmos.sym} -1500 800 0 0 {name=MCY0 w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} -1500 800 0 0 {name=MCY0 w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -1520 800 0 0 {name=l185 lab=CY0}
 C {lab_pin.sym} -1480 800 0 0 {name=l186 lab=VSS}
 C {lab_pin.sym} -1480 770 0 0 {name=l187 lab=VSS}
@@ -268,7 +268,7 @@ C {lab_pin.sym} -1320 650 0 0 {name=l189 lab=ENY_N1}
 C {lab_pin.sym} -1280 650 0 0 {name=l190 lab=VDD}
 C {lab_pin.sym} -1280 620 0 0 {name=l191 lab=Y}
 C {lab_pin.sym} -1280 680 0 0 {name=l192 lab=CY1}
-C {lv_nmos.sym} -1300 800 0 0 {name=MCY1 w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} -1300 800 0 0 {name=MCY1 w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -1320 800 0 0 {name=l193 lab=CY1}
 C {lab_pin.sym} -1280 800 0 0 {name=l194 lab=VSS}
 C {lab_pin.sym} -1280 770 0 0 {name=l195 lab=VSS}
@@ -278,7 +278,7 @@ C {lab_pin.sym} -1120 650 0 0 {name=l197 lab=ENY_N1}
 C {lab_pin.sym} -1080 650 0 0 {name=l198 lab=VDD}
 C {lab_pin.sym} -1080 620 0 0 {name=l199 lab=Y}
 C {lab_pin.sym} -1080 680 0 0 {name=l200 lab=CY2}
-C {lv_nmos.sym} -1100 800 0 0 {name=MCY2 w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} -1100 800 0 0 {name=MCY2 w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -1120 800 0 0 {name=l201 lab=CY2}
 C {lab_pin.sym} -1080 800 0 0 {name=l202 lab=VSS}
 C {lab_pin.sym} -1080 770 0 0 {name=l203 lab=VSS}
@@ -288,7 +288,7 @@ C {lab_pin.sym} -920 650 0 0 {name=l205 lab=ENY_N2}
 C {lab_pin.sym} -880 650 0 0 {name=l206 lab=VDD}
 C {lab_pin.sym} -880 620 0 0 {name=l207 lab=Y}
 C {lab_pin.sym} -880 680 0 0 {name=l208 lab=CY3}
-C {lv_nmos.sym} -900 800 0 0 {name=MCY3 w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} -900 800 0 0 {name=MCY3 w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -920 800 0 0 {name=l209 lab=CY3}
 C {lab_pin.sym} -880 800 0 0 {name=l210 lab=VSS}
 C {lab_pin.sym} -880 770 0 0 {name=l211 lab=VSS}
@@ -298,7 +298,7 @@ C {lab_pin.sym} -720 650 0 0 {name=l213 lab=ENY_N2}
 C {lab_pin.sym} -680 650 0 0 {name=l214 lab=VDD}
 C {lab_pin.sym} -680 620 0 0 {name=l215 lab=Y}
 C {lab_pin.sym} -680 680 0 0 {name=l216 lab=CY4}
-C {lv_nmos.sym} -700 800 0 0 {name=MCY4 w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} -700 800 0 0 {name=MCY4 w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -720 800 0 0 {name=l217 lab=CY4}
 C {lab_pin.sym} -680 800 0 0 {name=l218 lab=VSS}
 C {lab_pin.sym} -680 770 0 0 {name=l219 lab=VSS}
@@ -308,7 +308,7 @@ C {lab_pin.sym} -520 650 0 0 {name=l221 lab=ENY_N2}
 C {lab_pin.sym} -480 650 0 0 {name=l222 lab=VDD}
 C {lab_pin.sym} -480 620 0 0 {name=l223 lab=Y}
 C {lab_pin.sym} -480 680 0 0 {name=l224 lab=CY5}
-C {lv_nmos.sym} -500 800 0 0 {name=MCY5 w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} -500 800 0 0 {name=MCY5 w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -520 800 0 0 {name=l225 lab=CY5}
 C {lab_pin.sym} -480 800 0 0 {name=l226 lab=VSS}
 C {lab_pin.sym} -480 770 0 0 {name=l227 lab=VSS}
@@ -318,7 +318,7 @@ C {lab_pin.sym} -320 650 0 0 {name=l229 lab=ENY_N2}
 C {lab_pin.sym} -280 650 0 0 {name=l230 lab=VDD}
 C {lab_pin.sym} -280 620 0 0 {name=l231 lab=Y}
 C {lab_pin.sym} -280 680 0 0 {name=l232 lab=CY6}
-C {lv_nmos.sym} -300 800 0 0 {name=MCY6 w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} -300 800 0 0 {name=MCY6 w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -320 800 0 0 {name=l233 lab=CY6}
 C {lab_pin.sym} -280 800 0 0 {name=l234 lab=VSS}
 C {lab_pin.sym} -280 770 0 0 {name=l235 lab=VSS}
@@ -328,7 +328,7 @@ C {lab_pin.sym} -120 650 0 0 {name=l237 lab=ENY_N3}
 C {lab_pin.sym} -80 650 0 0 {name=l238 lab=VDD}
 C {lab_pin.sym} -80 620 0 0 {name=l239 lab=Y}
 C {lab_pin.sym} -80 680 0 0 {name=l240 lab=CY7}
-C {lv_nmos.sym} -100 800 0 0 {name=MCY7 w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} -100 800 0 0 {name=MCY7 w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -120 800 0 0 {name=l241 lab=CY7}
 C {lab_pin.sym} -80 800 0 0 {name=l242 lab=VSS}
 C {lab_pin.sym} -80 770 0 0 {name=l243 lab=VSS}
@@ -338,7 +338,7 @@ C {lab_pin.sym} 80 650 0 0 {name=l245 lab=ENY_N3}
 C {lab_pin.sym} 120 650 0 0 {name=l246 lab=VDD}
 C {lab_pin.sym} 120 620 0 0 {name=l247 lab=Y}
 C {lab_pin.sym} 120 680 0 0 {name=l248 lab=CY8}
-C {lv_nmos.sym} 100 800 0 0 {name=MCY8 w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} 100 800 0 0 {name=MCY8 w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 80 800 0 0 {name=l249 lab=CY8}
 C {lab_pin.sym} 120 800 0 0 {name=l250 lab=VSS}
 C {lab_pin.sym} 120 770 0 0 {name=l251 lab=VSS}
@@ -348,7 +348,7 @@ C {lab_pin.sym} 280 650 0 0 {name=l253 lab=ENY_N3}
 C {lab_pin.sym} 320 650 0 0 {name=l254 lab=VDD}
 C {lab_pin.sym} 320 620 0 0 {name=l255 lab=Y}
 C {lab_pin.sym} 320 680 0 0 {name=l256 lab=CY9}
-C {lv_nmos.sym} 300 800 0 0 {name=MCY9 w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} 300 800 0 0 {name=MCY9 w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 800 0 0 {name=l257 lab=CY9}
 C {lab_pin.sym} 320 800 0 0 {name=l258 lab=VSS}
 C {lab_pin.sym} 320 770 0 0 {name=l259 lab=VSS}
@@ -358,7 +358,7 @@ C {lab_pin.sym} 480 650 0 0 {name=l261 lab=ENY_N3}
 C {lab_pin.sym} 520 650 0 0 {name=l262 lab=VDD}
 C {lab_pin.sym} 520 620 0 0 {name=l263 lab=Y}
 C {lab_pin.sym} 520 680 0 0 {name=l264 lab=CY10}
-C {lv_nmos.sym} 500 800 0 0 {name=MCY10 w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} 500 800 0 0 {name=MCY10 w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 800 0 0 {name=l265 lab=CY10}
 C {lab_pin.sym} 520 800 0 0 {name=l266 lab=VSS}
 C {lab_pin.sym} 520 770 0 0 {name=l267 lab=VSS}
@@ -368,7 +368,7 @@ C {lab_pin.sym} 680 650 0 0 {name=l269 lab=ENY_N3}
 C {lab_pin.sym} 720 650 0 0 {name=l270 lab=VDD}
 C {lab_pin.sym} 720 620 0 0 {name=l271 lab=Y}
 C {lab_pin.sym} 720 680 0 0 {name=l272 lab=CY11}
-C {lv_nmos.sym} 700 800 0 0 {name=MCY11 w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} 700 800 0 0 {name=MCY11 w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 800 0 0 {name=l273 lab=CY11}
 C {lab_pin.sym} 720 800 0 0 {name=l274 lab=VSS}
 C {lab_pin.sym} 720 770 0 0 {name=l275 lab=VSS}
@@ -378,7 +378,7 @@ C {lab_pin.sym} 880 650 0 0 {name=l277 lab=ENY_N3}
 C {lab_pin.sym} 920 650 0 0 {name=l278 lab=VDD}
 C {lab_pin.sym} 920 620 0 0 {name=l279 lab=Y}
 C {lab_pin.sym} 920 680 0 0 {name=l280 lab=CY12}
-C {lv_nmos.sym} 900 800 0 0 {name=MCY12 w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} 900 800 0 0 {name=MCY12 w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 880 800 0 0 {name=l281 lab=CY12}
 C {lab_pin.sym} 920 800 0 0 {name=l282 lab=VSS}
 C {lab_pin.sym} 920 770 0 0 {name=l283 lab=VSS}
@@ -388,7 +388,7 @@ C {lab_pin.sym} 1080 650 0 0 {name=l285 lab=ENY_N3}
 C {lab_pin.sym} 1120 650 0 0 {name=l286 lab=VDD}
 C {lab_pin.sym} 1120 620 0 0 {name=l287 lab=Y}
 C {lab_pin.sym} 1120 680 0 0 {name=l288 lab=CY13}
-C {lv_nmos.sym} 1100 800 0 0 {name=MCY13 w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} 1100 800 0 0 {name=MCY13 w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1080 800 0 0 {name=l289 lab=CY13}
 C {lab_pin.sym} 1120 800 0 0 {name=l290 lab=VSS}
 C {lab_pin.sym} 1120 770 0 0 {name=l291 lab=VSS}
@@ -398,7 +398,7 @@ C {lab_pin.sym} 1280 650 0 0 {name=l293 lab=ENY_N3}
 C {lab_pin.sym} 1320 650 0 0 {name=l294 lab=VDD}
 C {lab_pin.sym} 1320 620 0 0 {name=l295 lab=Y}
 C {lab_pin.sym} 1320 680 0 0 {name=l296 lab=CY14}
-C {lv_nmos.sym} 1300 800 0 0 {name=MCY14 w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} 1300 800 0 0 {name=MCY14 w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 800 0 0 {name=l297 lab=CY14}
 C {lab_pin.sym} 1320 800 0 0 {name=l298 lab=VSS}
 C {lab_pin.sym} 1320 770 0 0 {name=l299 lab=VSS}
