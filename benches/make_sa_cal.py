@@ -124,8 +124,9 @@ def wrap(prefix, words):
         line += " " + w
     out.append(line)
     return out
-a("* KLU for the large sparse matrix of the row and its columns")
-a(".option klu")
+a("* Use KLU for the large sparse matrix of the row and its columns. A relative tolerance of 5e-4")
+a("* keeps a near-balanced decision at ff_hot from stopping on a time step that is too small.")
+a(".option klu reltol=5e-4")
 a("")
 a(".control")
 L.extend(wrap("save", nodes))

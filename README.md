@@ -33,7 +33,27 @@ The core registers CAL with A, D and WE at the rising edge of CLK, so a cycle is
 
 ## Results
 
-RESULTS
+Figures are from the schematic (no layout is drawn yet) and come from the runs named in the last column. A figure that misses its limit is listed in `signoff/pending` with its reason.
+
+| Figure | Corner | Value | Limit | Run |
+|---|---|---|---|---|
+| Checkerboard and inverse, errors over 256 bits | tt | 0 | 0 | macro testbench, scratch run of the signoff deck at tt |
+| Checkerboard and inverse, errors over 256 bits | ss_hot | 0 | 0 | macro testbench, scratch run at ss_hot |
+| Read access, CLK to the last Q | tt | 1.66 ns | 4 ns | macro testbench at tt |
+| Read access, CLK to the last Q | ss_hot | 2.67 ns | 4 ns | macro testbench at ss_hot |
+| Calibration, cycles from reset release to READY | tt, ss_hot | 7 | 64 | macro testbench at tt and ss_hot |
+| Supply current, alternating reads at 100 MHz | tt | 266 uA | 250 uA (not met) | macro testbench at tt |
+| Standby current, clock stopped | tt | 0.077 uA | 2 uA at ff_hot (stretch) | macro testbench at tt |
+| Bitline split at SAE, weakest read, 3-sigma weak cell | tt | 620 mV | at least 20 mV | macro testbench at tt |
+| Residual offset after trim, worst of 32 amplifiers | ss_hot | 3.1 mV | 5 mV | sense-row testbench at ss_hot, four samples |
+| Residual offset after trim, worst of 24 amplifiers | ff_hot | 6.3 mV | 5 mV (not met) | sense-row testbench at ff_hot, three samples that ran |
+| Pre-trim offset, worst of 32 amplifiers | ss_hot | 35.6 mV | reported | sense-row testbench at ss_hot |
+| Trim step | ss_hot, ff_hot | 2.7 to 2.9 mV, 4.2 to 4.4 mV | | sense-row testbench |
+| Smallest forced split that reads correctly | ss_hot | 3.1 mV | 20 mV | sense-row testbench at ss_hot |
+| Read noise margin, least of 20 samples at 1.08 V | fs_hot | 166 mV | 120 mV | read-noise testbench at fs_hot |
+| Write, slowest flip of a 3-sigma cell | sf_cold | 0.24 ns | flips | write testbench at sf_cold |
+
+The two macro runs above were made before the trim units were widened to 0.3 um. The macro testbench takes about 59 CPU minutes at tt (89,407 iterations) and 56 at ss_hot, one thread each.
 
 ## Setting up and running
 
