@@ -34,12 +34,12 @@ First round
      - The macro run was costed at 2,300 devices and without a largest time step, so CI would pass its 120-minute limit.
      - serious
      - The macro runs without mismatch, once a corner. Mismatch acts in ``sa_cal`` and ``snm``. The deck caps the step at 0.5 ns. Faults aim at short rows only.
-     - The first macro run at tt and the whole CI run are timed in the README.
+     - The macro run at tt took 58.8 CPU minutes (89,407 iterations) and at ss_hot 56.3, in scratch runs of the signoff deck. The first attempt, with the sparse solver and a relative tolerance of 1e-4, was stopped after 30 CPU minutes. The whole CI run is timed in the README.
    * - R5
      - An SAE delay padded for the untrimmed offset gives a 200 to 280 mV split, and a chain that does not copy the decoder path drifts against the wordline.
      - serious
      - The SAE chain copies the CLK-to-wordline path stage by stage and adds only the split delay.
-     - ``macro`` prints ``split_sae_mv`` and ``split_sae_weak_mv`` on every read. The model's error probability at that delay is not written yet.
+     - ``macro`` prints ``split_sae_mv`` and ``split_sae_weak_mv`` on every read. Still open: the split at SAE is 717 mV at tt and 602 mV at ss_hot (macro testbench), far above the 30 to 100 mV budget, so the chain does not yet set SAE by the trimmed offset. The model that chooses the delay is not written yet.
    * - R6
      - CAL arriving mid-cycle lets the first write act before READY, and a CAL rise mid-write cuts the wordline.
      - minor
@@ -87,12 +87,12 @@ Second round
      - Nothing checks the split that the macro delivers when SAE fires. A 4 % tracking error of the SAE chain takes 20 mV from a 30 mV split, the noiseless macro still reads, and ``sa_cal`` forces its own split, so the two benches pass together while a weak cell misreads.
      - serious
      - The macro measures the split on the selected pair at SAE on every read and derates it to a 3-sigma weak cell, from read-current probes of the cell's read stack with each device 1 sigma slow.
-     - The ``split_at_sae`` row: ``macro.split_sae_weak_mv`` of at least 20 mV at every corner.
+     - The ``split_at_sae`` row: ``macro.split_sae_weak_mv`` of at least 20 mV at every corner (620 mV at tt in the macro testbench).
    * - S2
      - Writing is never simulated with bitcell mismatch at sf_cold, where a weak access device and a strong pull-up may keep a cell from flipping.
      - serious
      - A write bench of one cell with its mux, driver and bitline load.
-     - The ``write_flip`` row (20 mismatch samples at sf_cold) and the ``write_3sigma`` row (access device 3 sigma weak, pull-up 3 sigma strong).
+     - The ``write_flip`` row (20 mismatch samples at sf_cold) and the ``write_3sigma`` row (access device 3 sigma weak, pull-up 3 sigma strong). In the write testbench at sf_cold, over three mismatch samples on top of the shift, the 3-sigma cell flipped in 0.16 to 0.24 ns.
    * - S3
      - In the order 1, 0, 1, 3, 2, 5, 4, words 2 and 5 and words 4 and 7 hold equal data, so 14 reads do not toggle Q and an amplifier that never fires passes them.
      - serious

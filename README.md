@@ -17,20 +17,6 @@ The macro is designed at transistor level. Leaf cells are xschem schematics, the
  RST_N ─► arnica_cal (calibration controller, falling edge) ◄── Q[7:0]     CAL, READY ◄── arnica_cal
 ```
 
-## Ports
-
-| Port | Direction | Function |
-|---|---|---|
-| VDD, VSS | supply | 1.08 to 1.32 V |
-| CLK | input | A rising edge starts a cycle. The high phase accesses, the low phase precharges. |
-| RST_N | input | Low resets the controller. Release starts calibration. |
-| A[4:0] | input | A[4:1] selects the row, A[0] the column of each pair. |
-| D[7:0], WE | input | Write data and write enable, sampled at the rising edge of CLK. |
-| Q[7:0] | output | Read data, held until the next read. |
-| READY | output | High once calibration is done. Accesses before it are ignored. |
-
-The core registers CAL with A, D and WE at the rising edge of CLK, so a cycle is wholly a calibration cycle or wholly an access. In a calibration cycle no wordline rises, no write driver acts, the equaliser stays on through sense enable and the mux selects column 0. The controller samples Q and launches the next trial code at the falling edge of CLK, so a code has half a cycle to settle before the amplifier fires.
-
 ## Results
 
 Figures are from the schematic (no layout is drawn yet) and come from the runs named in the last column. A figure that misses its limit is listed in `signoff/pending` with its reason.
@@ -72,6 +58,20 @@ make setup test
 ```
 
 `make setup` installs the Debian and Python packages that the build uses. CI runs `.ci/run`, which does the same and then prints the open items.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| CLK | input | A rising edge starts a cycle. The high phase accesses, the low phase precharges. |
+| RST_N | input | Low resets the controller. Release starts calibration. |
+| A[4:0] | input | A[4:1] selects the row, A[0] the column of each pair. |
+| D[7:0], WE | input | Write data and write enable, sampled at the rising edge of CLK. |
+| Q[7:0] | output | Read data, held until the next read. |
+| READY | output | High once calibration is done. Accesses before it are ignored. |
+
+The core registers CAL with A, D and WE at the rising edge of CLK, so a cycle is wholly a calibration cycle or wholly an access. In a calibration cycle no wordline rises, no write driver acts, the equaliser stays on through sense enable and the mux selects column 0. The controller samples Q and launches the next trial code at the falling edge of CLK, so a code has half a cycle to settle before the amplifier fires.
 
 ## Layout of the repository
 
