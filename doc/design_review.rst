@@ -34,12 +34,12 @@ First round
      - The macro run was costed at 2,300 devices and without a largest time step, so CI would pass its 120-minute limit.
      - serious
      - The macro runs without mismatch, once a corner. Mismatch acts in ``sa_cal`` and ``snm``. The deck caps the step at 0.5 ns. Faults aim at short rows only.
-     - The macro run at tt took 58.8 CPU minutes (89,407 iterations) and at ss_hot 56.3, in scratch runs of the signoff deck. The first attempt, with the sparse solver and a relative tolerance of 1e-4, was stopped after 30 CPU minutes. The whole CI run is timed in the README.
+     - The macro run at tt took 58.8 CPU minutes (89,407 iterations) and at ss_hot 56.3, in scratch runs of the signoff deck. The first attempt, with the sparse solver and a relative tolerance of 1e-4, was stopped after 30 CPU minutes. The whole CI run took 55.7 minutes on 8 cores (361 CPU minutes), so the 30-minute aim is missed.
    * - R5
      - An SAE delay padded for the untrimmed offset gives a 200 to 280 mV split, and a chain that does not copy the decoder path drifts against the wordline.
      - serious
      - The SAE chain copies the CLK-to-wordline path stage by stage and adds only the split delay.
-     - ``macro`` prints ``split_sae_mv`` and ``split_sae_weak_mv`` on every read. Still open: the split at SAE is 717 mV at tt and 602 mV at ss_hot (macro testbench), far above the 30 to 100 mV budget, so the chain does not yet set SAE by the trimmed offset. The model that chooses the delay is not written yet.
+     - ``macro`` prints ``split_sae_mv`` and ``split_sae_weak_mv`` on every read. Still open: the split at SAE is 717 mV at tt and 595 to 681 mV at the other corners that ran (macro testbench in the CI run), far above the 30 to 100 mV budget, so the chain does not yet set SAE by the trimmed offset. The model that chooses the delay is not written yet.
    * - R6
      - CAL arriving mid-cycle lets the first write act before READY, and a CAL rise mid-write cuts the wordline.
      - minor
@@ -49,7 +49,7 @@ First round
      - 15 steps of 1.2 mV fall short of the 25 mV range, and the step moves with overdrive across corners.
      - minor
      - Step of 1.8 to 3.3 mV and a range of 27 mV at the smallest step.
-     - ``sa_cal`` prints ``trim_step_mv``, and the ``trim_covers`` row holds the range against each amplifier's pre-trim offset.
+     - ``sa_cal`` prints ``trim_step_mv``, and the ``trim_covers`` row holds the range against each amplifier's pre-trim offset (least margin 3.9 mV at sf_cold in the CI run). The residual at ff_hot is 6.7 mV, over the 5 mV limit, because the step there is 4.0 to 4.6 mV.
    * - R8
      - Length mismatch alone gives 6.5 mV of offset at L = 0.13 um, and the input gate was missing from the bitline load.
      - minor
@@ -87,7 +87,7 @@ Second round
      - Nothing checks the split that the macro delivers when SAE fires. A 4 % tracking error of the SAE chain takes 20 mV from a 30 mV split, the noiseless macro still reads, and ``sa_cal`` forces its own split, so the two benches pass together while a weak cell misreads.
      - serious
      - The macro measures the split on the selected pair at SAE on every read and derates it to a 3-sigma weak cell, from read-current probes of the cell's read stack with each device 1 sigma slow.
-     - The ``split_at_sae`` row: ``macro.split_sae_weak_mv`` of at least 20 mV at every corner (620 mV at tt in the macro testbench).
+     - The ``split_at_sae`` row: ``macro.split_sae_weak_mv`` of at least 20 mV at every corner (480 mV or more at tt, ss_hot, sf_cold and fs_hot in the CI run; the ff_hot run stopped before its figure).
    * - S2
      - Writing is never simulated with bitcell mismatch at sf_cold, where a weak access device and a strong pull-up may keep a cell from flipping.
      - serious
@@ -97,4 +97,4 @@ Second round
      - In the order 1, 0, 1, 3, 2, 5, 4, words 2 and 5 and words 4 and 7 hold equal data, so 14 reads do not toggle Q and an amplifier that never fires passes them.
      - serious
      - The order is 1, 0, 1, 3, 2, 4, 5, 7, 6, 8, 9, 11, 10 and so on, whose data alternate on every read.
-     - ``tests/test_schedule.py`` checks that every read toggles every output. The ``read_toggle`` row fails a run in which any read after the first leaves an output unchanged.
+     - ``tests/test_schedule.py`` checks that every read toggles every output. The ``read_toggle`` row fails a run in which any read after the first leaves an output unchanged (no such read at tt, ss_hot, sf_cold and fs_hot in the CI run).

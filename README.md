@@ -19,27 +19,25 @@ The macro is designed at transistor level. Leaf cells are xschem schematics, the
 
 ## Results
 
-Figures are from the schematic (no layout is drawn yet) and come from the runs named in the last column. A figure that misses its limit is listed in `signoff/pending` with its reason.
+Every figure below is from the schematic (no layout is drawn yet) and comes from one CI run of `signoff run signoff/arnica.toml` in a fresh clone, which took 55.7 minutes on 8 cores (361 CPU minutes). A figure that misses its limit, or a run that stopped before its figure, is listed in `signoff/pending` with its reason.
 
-| Figure | Corner | Value | Limit | Run |
-|---|---|---|---|---|
-| Checkerboard and inverse, errors over 256 bits | tt | 0 | 0 | macro testbench, scratch run of the signoff deck at tt |
-| Checkerboard and inverse, errors over 256 bits | ss_hot | 0 | 0 | macro testbench, scratch run at ss_hot |
-| Read access, CLK to the last Q | tt | 1.66 ns | 4 ns | macro testbench at tt |
-| Read access, CLK to the last Q | ss_hot | 2.67 ns | 4 ns | macro testbench at ss_hot |
-| Calibration, cycles from reset release to READY | tt, ss_hot | 7 | 64 | macro testbench at tt and ss_hot |
-| Supply current, alternating reads at 100 MHz | tt | 266 uA | 250 uA (not met) | macro testbench at tt |
-| Standby current, clock stopped | tt | 0.077 uA | 2 uA at ff_hot (stretch) | macro testbench at tt |
-| Bitline split at SAE, weakest read, 3-sigma weak cell | tt | 620 mV | at least 20 mV | macro testbench at tt |
-| Residual offset after trim, worst of 32 amplifiers | ss_hot | 3.1 mV | 5 mV | sense-row testbench at ss_hot, four samples |
-| Residual offset after trim, worst of 24 amplifiers | ff_hot | 6.3 mV | 5 mV (not met) | sense-row testbench at ff_hot, three samples that ran |
-| Pre-trim offset, worst of 32 amplifiers | ss_hot | 35.6 mV | reported | sense-row testbench at ss_hot |
-| Trim step | ss_hot, ff_hot | 2.7 to 2.9 mV, 4.2 to 4.4 mV | | sense-row testbench |
-| Smallest forced split that reads correctly | ss_hot | 3.1 mV | 20 mV | sense-row testbench at ss_hot |
-| Read noise margin, least of 20 samples at 1.08 V | fs_hot | 166 mV | 120 mV | read-noise testbench at fs_hot |
-| Write, slowest flip of a 3-sigma cell | sf_cold | 0.24 ns | flips | write testbench at sf_cold |
+| Figure | tt | ss_hot | ff_hot | sf_cold | fs_hot | Limit |
+|---|---|---|---|---|---|---|
+| Checkerboard and inverse, errors over 256 bits | 0 | 0 | run stopped | 0 | 0 | 0 |
+| Read access, CLK to the last Q (ns) | 1.66 | 2.67 | run stopped | 2.11 | 2.14 | 4 |
+| Calibration, cycles from reset release to READY | 7 | 7 | run stopped | 7 | 7 | 64 |
+| Supply current, alternating reads at 100 MHz (uA) | 265.6 | 229.9 | run stopped | 225.5 | 246.3 | 250 at tt (not met) |
+| Standby current, clock stopped (uA) | 0.08 | 0.16 | run stopped | 0.03 | 1.05 | 2 at ff_hot (stretch) |
+| Bitline split at SAE, weakest read, 3-sigma weak cell (mV) | 620 | 501 | run stopped | 480 | 585 | at least 20 |
+| Residual offset after trim, worst amplifier (mV) | 3.5 | 3.1 | 6.7 | 3.8 | 4.3 | 5 (not met at ff_hot) |
+| Pre-trim offset, worst amplifier (mV) | 31.8 | 34.8 | 31.2 | 29.5 | 23.0 | reported |
+| Trim step (mV) | 2.9 to 3.1 | 2.5 to 2.8 | 4.0 to 4.6 | 2.2 to 2.4 | 2.8 to 3.1 | |
+| Trim margin beyond the pre-trim offset, least (mV) | 12.1 | 5.7 | 31.9 | 3.9 | 19.4 | at least 0 |
+| Smallest forced split that reads correctly (mV) | 4.4 | 3.9 | 18.2 | 3.9 | 4.9 | 20 |
+| Read noise margin at 1.08 V, least of 20 samples (mV) | | | | | 166.4 (least of all corners) | at least 120 |
+| Write failures, 20 samples and a 3-sigma cell | | | | 0 | | 0 |
 
-The two macro runs above were made before the trim units were widened to 0.3 um. The macro testbench takes about 59 CPU minutes at tt (89,407 iterations) and 56 at ss_hot, one thread each.
+The sense-row figures are over four mismatch samples of eight amplifiers each, from the samples that ran to the end. Five of the 20 runs stopped with a time step that was too small (one each at ss_hot, ff_hot and sf_cold, two at fs_hot). The macro testbench at ff_hot stopped at 10.3 ns for the same reason. The macro testbench took 58.8 CPU minutes at tt (89,407 iterations) and 56.3 at ss_hot in scratch runs of an earlier version of the deck (before the trim units were widened and gmin raised), so the whole sign-off misses its 30-minute aim.
 
 ## Setting up and running
 
