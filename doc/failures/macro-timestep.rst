@@ -11,4 +11,4 @@ The step control could not pass the first decision of the sense row with the def
 Fix
 ---
 
-The testbench sets gmin to 1e-11 S. A 25 ns piece of the ss_hot deck then ran through, as it also did with the trapezoidal method and with the XSPICE truncation tolerance left at its default. The gmin change keeps the Gear method and its step count, so it was chosen.
+The testbench sets gmin to 1e-11 S. A 25 ns piece of the ss_hot deck then ran through, as it also did with the trapezoidal method and with the XSPICE truncation tolerance left at its default. The gmin change keeps the Gear method and its step count, so it was chosen. In the CI run that followed, the ss_hot run went through with zero errors, but the ff_hot run still stopped at 10.3 ns. A 30 ns piece of the ff_hot deck passed with the trapezoidal method and with a relative tolerance of 5e-4, and neither has been run in full yet, so the ff_hot rows of the macro are listed as open.
