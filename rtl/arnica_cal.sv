@@ -17,6 +17,7 @@ module arnica_cal #(
   logic            gclk;
   logic [1:0]      reset_sync;
   logic            run;
+  logic            done;
   state_t          state;
   logic [AMPS-1:0] sign;
   logic [3:0]      magnitude [AMPS];
@@ -49,7 +50,9 @@ module arnica_cal #(
   end
 
   // Take one decision a cycle: sign first, then magnitude from the MSB
-  always_ff @(posedge gclk or negedge run) begin
+  // Reset is synchronous here: a warm reset must not move the codes under a
+  // read in flight, so they return to zero only at a falling edge.
+  always_ff @(posedge gclk) begin
     if (!run) begin
       state <= SIGN;
       sign  <= '0;
@@ -74,13 +77,20 @@ module arnica_cal #(
     end
   end
 
+  // Flag the finished search on the ungated clock
+  always_ff @(posedge clk_n) begin
+    done <= run && state == DONE;
+  end
+
   // Drive the trim bus, sign above magnitude for each amplifier
   always_comb begin
     for (int amp = 0; amp < AMPS; amp++)
       trim[5*amp +: 5] = {sign[amp], magnitude[amp]};
   end
 
-  assign cal   = run && state != DONE;
-  assign ready = run && state == DONE;
+  // Raise CAL as soon as reset is asserted, so the core treats every cycle
+  // from then on as calibration; READY and the codes wait for a falling edge.
+  assign cal   = !run || !done;
+  assign ready = done;
 
 endmodule
