@@ -5,7 +5,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 XSCHEM_NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all setup xschem netlists cosim test macro clean
+.PHONY: all setup xschem netlists cosim test macro macro-mismatch clean
 
 all: xschem netlists cosim
 
@@ -24,6 +24,11 @@ test: all
 # Run the macro testbench at the typical corner.
 macro: all
 	signoff sim signoff/arnica.toml macro --corner tt
+
+# Run the macro with mismatch on every device, two fixed seeds at two corners (outside CI).
+macro-mismatch: all
+	signoff sim signoff/arnica.toml macro --corner ss_hot --samples 2
+	signoff sim signoff/arnica.toml macro --corner fs_hot --samples 2
 
 netlists: build/netlist/sense_row.spice build/netlist/macro_stimulus.spice
 

@@ -95,21 +95,30 @@ xprobe_d_pulldown probe_q_pulldown probe_g_pulldown 0 0 sg13_lv_nmos w=0.5u l=0.
 * Use KLU and the default relative tolerance: the macro's splits are tens of millivolts or more,
 * and the sense row's offsets are measured in the sense-row bench at a tighter tolerance.
 * Raise gmin to 1e-11 S, because with the default the first sense enable at ss_hot and ff_hot
-* stopped on a time step that was too small.
-.option reltol=1e-3 klu gmin=1e-11
+* stopped on a time step that was too small. The trapezoidal method took a fifth fewer
+* iterations than Gear over the first 300 ns at tt.
+.option reltol=1e-3 klu gmin=1e-11 method=trap
 
 .control
 * Keep XSPICE from cutting the truncation tolerance to 1 for the controller's events.
 set xtrtol=7
+set wr_singlescale
+set wr_vecnames
+
+* Write the initial solution for the power-up check
+save all
+tran 1p 1p
+wrdata macro_initial.txt all
+destroy all
+delete all
+
 save v(clk) v(rst_n) v(cal) v(ready) v(xcore.sae) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 save i(vcore) i(vprobe_nominal) i(vprobe_access) i(vprobe_pulldown)
 save v(xcore.bl0) v(xcore.blb0) v(xcore.bl1) v(xcore.blb1) v(xcore.bl2) v(xcore.blb2) v(xcore.bl3) v(xcore.blb3) v(xcore.bl4) v(xcore.blb4) v(xcore.bl5) v(xcore.blb5) v(xcore.bl6) v(xcore.blb6) v(xcore.bl7) v(xcore.blb7)
 save v(xcore.bl8) v(xcore.blb8) v(xcore.bl9) v(xcore.blb9) v(xcore.bl10) v(xcore.blb10) v(xcore.bl11) v(xcore.blb11) v(xcore.bl12) v(xcore.blb12) v(xcore.bl13) v(xcore.blb13) v(xcore.bl14) v(xcore.blb14) v(xcore.bl15) v(xcore.blb15)
-* Cap the step at 0.5 ns: without it every step is the print step.
-tran 20p 1580n 0 0.5n
+* Cap the step at 1 ns: without it every step is the print step.
+tran 20p 1580n 0 1n
 rusage all
-set wr_singlescale
-set wr_vecnames
 option numdgt=7
 wrdata macro.txt v(clk) v(rst_n) v(cal) v(ready) v(xcore.sae) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) i(vcore) i(vprobe_nominal) i(vprobe_access) i(vprobe_pulldown) v(xcore.bl0) v(xcore.blb0) v(xcore.bl1) v(xcore.blb1) v(xcore.bl2) v(xcore.blb2) v(xcore.bl3) v(xcore.blb3) v(xcore.bl4) v(xcore.blb4) v(xcore.bl5) v(xcore.blb5) v(xcore.bl6) v(xcore.blb6) v(xcore.bl7) v(xcore.blb7) v(xcore.bl8) v(xcore.blb8) v(xcore.bl9) v(xcore.blb9) v(xcore.bl10) v(xcore.blb10) v(xcore.bl11) v(xcore.blb11) v(xcore.bl12) v(xcore.blb12) v(xcore.bl13) v(xcore.blb13) v(xcore.bl14) v(xcore.blb14) v(xcore.bl15) v(xcore.blb15)
 .endc

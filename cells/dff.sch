@@ -137,3 +137,5 @@ C {opin.sym} -200 -240 0 0 {name=p3 lab=Q}
 C {opin.sym} -200 -210 0 0 {name=p4 lab=QN}
 C {iopin.sym} -200 -180 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -200 -150 0 0 {name=p6 lab=VSS}
+C {devices/code.sym} 600 -400 0 0 {name=power_up only_toplevel=false value=".ic v(S)=\{vdd\} v(SB)=0"}
+T {Start with Q low. The slave latch holds while the clock is low, and no input sets it at time zero.} 600 -460 0 0 0.2 0.2 {}

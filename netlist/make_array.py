@@ -2,6 +2,7 @@
 """Array netlist generator."""
 
 import pathlib
+import random
 import sys
 
 ROWS = 16
@@ -14,6 +15,11 @@ BITLINE_WIRE = "9f"
 # Wordline wire across 16 cells at a 3.0 um pitch (48 um at about 0.2 fF/um);
 # the access gates load it through the cells themselves
 WORDLINE_WIRE = "10f"
+
+# Power-up state of every cell, a fixed-seed random pattern. A cell left to the
+# initial solution sits at its metastable point, and the first wordline then
+# resolves 16 such cells at once.
+POWER_UP_SEED = 1
 
 
 def lines():
@@ -34,6 +40,12 @@ def lines():
     yield "* wordline wire"
     for r in range(ROWS):
         yield f"Cwl{r} WL{r} VSS {WORDLINE_WIRE}"
+    yield "* power-up state"
+    pattern = random.Random(POWER_UP_SEED)
+    for r in range(ROWS):
+        for c in range(COLUMNS):
+            high, low = ("{vdd}", "0") if pattern.getrandbits(1) else ("0", "{vdd}")
+            yield f".ic v(Xcell_{r}_{c}.Q)={high} v(Xcell_{r}_{c}.QB)={low}"
     yield ".ends array"
 
 
