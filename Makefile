@@ -5,7 +5,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 XSCHEM_NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all setup xschem netlists cosim test macro macro-mismatch clean
+.PHONY: all setup xschem netlists cosim test macro macro-mismatch crossings clean
 
 all: xschem netlists cosim
 
@@ -29,6 +29,10 @@ macro: all
 macro-mismatch: all
 	signoff sim signoff/arnica.toml macro --corner ss_hot --samples 2
 	signoff sim signoff/arnica.toml macro --corner fs_hot --samples 2
+
+# Run each block's shortest testbench at the corner crossings (outside CI).
+crossings: all
+	signoff run crossings/crossings.toml
 
 netlists: build/netlist/sense_row.spice build/netlist/macro_stimulus.spice
 

@@ -105,13 +105,6 @@ set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 
-* Write the initial solution for the power-up check
-save all
-tran 1p 1p
-wrdata macro_initial.txt all
-destroy all
-delete all
-
 save v(clk) v(rst_n) v(cal) v(ready) v(xcore.sae) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 save i(vcore) i(vprobe_nominal) i(vprobe_access) i(vprobe_pulldown)
 save v(xcore.bl0) v(xcore.blb0) v(xcore.bl1) v(xcore.blb1) v(xcore.bl2) v(xcore.blb2) v(xcore.bl3) v(xcore.blb3) v(xcore.bl4) v(xcore.blb4) v(xcore.bl5) v(xcore.blb5) v(xcore.bl6) v(xcore.blb6) v(xcore.bl7) v(xcore.blb7)

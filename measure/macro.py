@@ -7,7 +7,6 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import power_up
 from measure import schedule as default_schedule
 from measure.waveform import WaveformError, read
 
@@ -188,8 +187,7 @@ def main(argv):
         print(f"macro: {len(waves.time)} points read from {folder}", file=sys.stderr)
         result = figures(waves, vdd, default_schedule.cycles(), default_schedule.PERIOD,
                          default_schedule.stop_time(), default_schedule.BITS)
-        result["power_up_mid_nodes"] = power_up.count(folder / power_up.WAVEFORMS, vdd)
-    except (MeasureError, WaveformError, power_up.PowerUpError) as error:
+    except (MeasureError, WaveformError) as error:
         print(f"macro: {error}", file=sys.stderr)
         return 1
     for name, value in result.items():

@@ -1,8 +1,11 @@
 """Power-up state of the storage nodes."""
 
+import os
 import re
+import sys
+from pathlib import Path
 
-WAVEFORMS = "macro_initial.txt"
+WAVEFORMS = "power_up.txt"
 BAND = 0.1
 
 # Storage nodes of the macro by kind, with the least count that the core holds
@@ -50,3 +53,25 @@ def near_middle(values, vdd):
 def count(path, vdd):
     """Number of storage nodes near mid-supply in the initial solution."""
     return len(near_middle(initial_values(path), vdd))
+
+
+def main(argv):
+    folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ""))
+    vdd_text = os.environ.get("SIGNOFF_VDD", "")
+    print(f"reading {folder / WAVEFORMS}")
+    try:
+        vdd = float(vdd_text)
+        values = initial_values(folder / WAVEFORMS)
+        middle = near_middle(values, vdd)
+    except ValueError as error:
+        print(f"power_up: {error}", file=sys.stderr)
+        return 1
+    for name in middle:
+        print(f"near mid-supply: {name} at {values[name]:.3f} V")
+    print(f"storage_nodes = {sum(1 for name in values if any(p.search(name) for p, _ in STORAGE.values()))}")
+    print(f"mid_nodes = {len(middle)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

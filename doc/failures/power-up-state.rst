@@ -11,4 +11,4 @@ A symmetric latch with no input that forces it has a valid operating point at mi
 Fix
 ---
 
-Every latch that no input sets at time zero now has a power-up state as an initial condition on both storage nodes. The array netlist carries a fixed-seed random pattern, typed out by its generator, the input register starts with Q low, and the sense amplifier's output latch starts with Q low. The macro testbench writes its initial solution for the storage nodes to a file, and its measurement counts every node within 10 % of the supply from mid-supply (row ``power_up_state``, at most 0).
+Every latch that no input sets at time zero now has a power-up state as an initial condition on both storage nodes. The array netlist carries a fixed-seed random pattern, typed out by its generator, the input register starts with Q low, and the sense amplifier's output latch starts with Q low. The ``power_up`` testbench solves the core's initial point with the inputs as the macro testbench starts them, and its measurement counts every storage node within 10 % of the supply from mid-supply (row ``power_up_state``, at most 0). A first attempt wrote the initial point from a short transient ahead of the main one in the macro testbench itself, but the controller in d_cosim then drove nothing in the second transient (CAL and READY stayed low for the whole run at tt), so the check has its own testbench.
