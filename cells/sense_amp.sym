@@ -14,6 +14,7 @@ L 4 -100 120 -100 -120 {}
 L 4 -120 -100 -100 -100 {}
 L 4 -120 -80 -100 -80 {}
 L 4 -120 -40 -100 -40 {}
+L 4 -120 -20 -100 -20 {}
 L 4 -120 0 -100 0 {}
 L 4 -120 20 -100 20 {}
 L 4 -120 40 -100 40 {}
@@ -25,6 +26,7 @@ L 4 0 120 0 140 {}
 B 5 -122.5 -102.5 -117.5 -97.5 {name=INP dir=in}
 B 5 -122.5 -82.5 -117.5 -77.5 {name=INN dir=in}
 B 5 -122.5 -42.5 -117.5 -37.5 {name=SAE dir=in}
+B 5 -122.5 -22.5 -117.5 -17.5 {name=TH dir=in}
 B 5 -122.5 -2.5 -117.5 2.5 {name=TS dir=in}
 B 5 -122.5 17.5 -117.5 22.5 {name=TM3 dir=in}
 B 5 -122.5 37.5 -117.5 42.5 {name=TM2 dir=in}
@@ -36,6 +38,7 @@ B 5 -2.5 137.5 2.5 142.5 {name=VSS dir=inout}
 T {INP} -95 -107 0 0 0.2 0.2 {}
 T {INN} -95 -87 0 0 0.2 0.2 {}
 T {SAE} -95 -47 0 0 0.2 0.2 {}
+T {TH} -95 -27 0 0 0.2 0.2 {}
 T {TS} -95 -7 0 0 0.2 0.2 {}
 T {TM3} -95 13 0 0 0.2 0.2 {}
 T {TM2} -95 33 0 0 0.2 0.2 {}
