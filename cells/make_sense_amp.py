@@ -161,6 +161,8 @@ device("p", "MQPS", 2200, -550, "OPB", "QP", "VDD", "VDD", 3.0,
        note="cuts the pull-up as soon as OPB rises, so MQNS can pull Q low without waiting for the latch")
 device("n", "MQN", 2200, -250, "QBI", "Q", "VSS", "VSS", 1.0, note="holds Q low through reset, a third of MQP")
 device("n", "MQNS", 2500, -250, "OPB", "Q", "VSS", "VSS", 1.0, note="pulls Q low straight from OPB, a stage ahead of the latch")
+device("p", "MQPD", 2500, -550, "OMB", "VDD", "VDD", "VDD", 3.0, note="dummy of MQPS on OMB: equal buffer loads keep the Miller kick on OUTM and OUTP equal")
+device("n", "MQND", 2800, -250, "OMB", "VSS", "VSS", "VSS", 1.0, note="dummy of MQNS on OMB")
 
 with open(sys.argv[1] if len(sys.argv) > 1 else "cells/sense_amp.sch", "w") as handle:
     handle.write("\n".join(lines) + "\n")
