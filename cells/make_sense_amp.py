@@ -164,6 +164,12 @@ device("n", "MQNS", 2500, -250, "OPB", "Q", "VSS", "VSS", 1.0, note="pulls Q low
 device("p", "MQPD", 2500, -550, "OMB", "VDD", "VDD", "VDD", 3.0, note="dummy of MQPS on OMB: equal buffer loads keep the Miller kick on OUTM and OUTP equal")
 device("n", "MQND", 2800, -250, "OMB", "VSS", "VSS", "VSS", 1.0, note="dummy of MQNS on OMB")
 
+# Power-up state of the latch
+# No input sets the NOR latch at time zero, and the initial solution would
+# otherwise leave it at mid-supply: start with Q low.
+lines.append('C {devices/code.sym} 2200 300 0 0 {name=power_up only_toplevel=false value=".ic v(QI)=0 v(QBI)=\\{vdd\\}"}')
+text(2200, 250, "power-up state: Q low", 0.2)
+
 with open(sys.argv[1] if len(sys.argv) > 1 else "cells/sense_amp.sch", "w") as handle:
     handle.write("\n".join(lines) + "\n")
 print(f"wrote {devices[0]} devices")
