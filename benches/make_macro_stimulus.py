@@ -43,13 +43,19 @@ def stimulus():
         clock += [(cycle.rise, 1), (cycle.fall, 0)]
     lines.append(source("clk", clock, stop))
 
-    # reset, released at the first calibration cycle's rising edge
-    release = plan[schedule.RESET_CYCLES].rise
-    lines.append(source("rst_n", [(0.0, 0), (release, 1)], stop))
-
     # inputs change at the falling edge before their cycle
     def setup_time(cycle):
         return max(cycle.rise - half, 0.0)
+
+    # reset, asserted with the inputs and released at the next calibration's rising edge
+    resets = [(0.0, 0)]
+    for before, cycle in zip([None] + plan, plan):
+        held = cycle.phase in ("reset", "warm reset")
+        if held and before is not None and before.phase not in ("reset", "warm reset"):
+            resets.append((setup_time(cycle), 0))
+        if not held and before is not None and before.phase in ("reset", "warm reset"):
+            resets.append((cycle.rise, 1))
+    lines.append(source("rst_n", resets, stop))
 
     lines.append(source("we", [(0.0, 0)] + [(setup_time(c), int(c.write)) for c in plan], stop))
     for bit in range(5):

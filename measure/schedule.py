@@ -10,6 +10,8 @@ RESET_CYCLES = 2
 CALIBRATION_CYCLES = 12
 ALTERNATING_READS = 8
 STOPPED_CYCLES = 5
+WALK_BASE = 8
+WARM_TARGET = 1
 
 
 @dataclass(frozen=True)
@@ -44,12 +46,28 @@ def read_order():
     return order + [WORDS - 1, WORDS - 2]
 
 
+def walking_words():
+    """Addresses and data of a walking one over the bits, each after its complement."""
+    full = (1 << BITS) - 1
+    words = []
+    for bit in range(BITS):
+        words.append((WALK_BASE + 2 * bit, full ^ (1 << bit)))
+        words.append((WALK_BASE + 2 * bit + 1, 1 << bit))
+    return words
+
+
 def cycles():
     """Every clocked cycle of the run, in order."""
     plan = []
+    stored = {}
 
     def add(phase, write=False, address=0, data=0):
         plan.append(Cycle(len(plan), phase, write, address, data))
+        if write and phase.startswith("write"):
+            stored[address] = data
+
+    def read(phase, address):
+        add(phase, False, address, stored[address])
 
     for _ in range(RESET_CYCLES):
         add("reset")
@@ -60,9 +78,25 @@ def cycles():
         for address in range(WORDS):
             add(f"write {pattern}", True, address, checkerboard(address, inverse))
         for address in read_order():
-            add(f"read {pattern}", False, address, checkerboard(address, inverse))
+            read(f"read {pattern}", address)
+
+    # walking one, read in turn with its complement
+    for address, data in walking_words():
+        add("write walking", True, address, data)
+    for address, _ in walking_words():
+        read("read walking", address)
+
+    # warm reset and recalibration with a write held on the inputs, which must not land
+    blocked = stored[WARM_TARGET] ^ ((1 << BITS) - 1)
+    for _ in range(RESET_CYCLES):
+        add("warm reset", True, WARM_TARGET, blocked)
+    for _ in range(CALIBRATION_CYCLES):
+        add("recalibration", True, WARM_TARGET, blocked)
+    read("read after reset", WARM_TARGET ^ 1)
+    read("read after reset", WARM_TARGET)
+
     for step in range(ALTERNATING_READS):
-        add("read alternating", False, step % 2, checkerboard(step % 2, True))
+        read("read alternating", step % 2)
     return plan
 
 

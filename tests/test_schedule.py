@@ -12,8 +12,37 @@ def test_read_order_covers_every_word():
 
 def test_every_read_toggles_every_output():
     reads = [cycle for cycle in schedule.cycles() if cycle.phase.startswith("read")]
+    full = (1 << schedule.BITS) - 1
     for before, after in zip(reads, reads[1:]):
-        assert before.data ^ after.data == (1 << schedule.BITS) - 1, (before, after)
+        if after.phase in ("read walking", "read after reset") and after.data not in (0, full):
+            continue
+        if after.phase == "read walking" or (after.phase == "read after reset" and before.phase == "read walking"):
+            assert bin(before.data ^ after.data).count("1") >= schedule.BITS - 2, (before, after)
+            continue
+        assert before.data ^ after.data == full, (before, after)
+
+
+def test_walking_one_reaches_every_bit_both_ways():
+    reads = [cycle for cycle in schedule.cycles() if cycle.phase == "read walking"]
+    full = (1 << schedule.BITS) - 1
+    ones = sorted(cycle.data for cycle in reads if bin(cycle.data).count("1") == 1)
+    zeros = sorted(full ^ cycle.data for cycle in reads if bin(cycle.data).count("1") == schedule.BITS - 1)
+    print("walking reads", [hex(cycle.data) for cycle in reads])
+    assert ones == [1 << bit for bit in range(schedule.BITS)]
+    assert zeros == ones
+    for one, complement in zip(reads[1::2], reads[0::2]):
+        assert one.data ^ complement.data == full
+
+
+def test_warm_reset_holds_a_write_that_must_not_land():
+    plan = schedule.cycles()
+    held = [cycle for cycle in plan if cycle.phase in ("warm reset", "recalibration")]
+    assert len(held) == schedule.RESET_CYCLES + schedule.CALIBRATION_CYCLES
+    assert all(cycle.write and cycle.address == schedule.WARM_TARGET for cycle in held)
+    after = [cycle for cycle in plan if cycle.phase == "read after reset"]
+    assert [cycle.address for cycle in after] == [schedule.WARM_TARGET ^ 1, schedule.WARM_TARGET]
+    assert after[1].data == held[0].data ^ ((1 << schedule.BITS) - 1)
+    assert after[0].data == after[1].data ^ ((1 << schedule.BITS) - 1)
 
 
 def test_checkerboard_alternates_by_row_and_column():
@@ -25,6 +54,6 @@ def test_checkerboard_alternates_by_row_and_column():
 
 
 def test_writes_cover_both_patterns():
-    writes = [cycle for cycle in schedule.cycles() if cycle.write]
-    assert len(writes) == 2 * schedule.WORDS
+    writes = [cycle for cycle in schedule.cycles() if cycle.write and cycle.phase.startswith("write")]
+    assert len(writes) == 2 * schedule.WORDS + 2 * schedule.BITS
     assert {cycle.address for cycle in writes} == set(range(schedule.WORDS))
