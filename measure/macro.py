@@ -34,25 +34,29 @@ def clock_edges(waves, vdd, plan):
 
 
 def calibration_cycles(waves, vdd, edges, plan, period):
-    """Clock rises from reset release up to READY, and a check that READY came in time."""
-    release = rises(waves, "v(rst_n)", vdd)
-    if len(release) == 0:
+    """Clock rises from the first reset release up to READY, and a check that READY came in time."""
+    releases = rises(waves, "v(rst_n)", vdd)
+    if len(releases) == 0:
         raise MeasureError("reset is never released")
-    ready = rises(waves, "v(ready)", vdd, after=release[0])
-    if len(ready) == 0:
-        raise MeasureError("READY never rises after reset release")
-    first_access = next(i for i, cycle in enumerate(plan) if cycle.phase not in ("reset", "calibration"))
-    if ready[0] > edges[first_access]:
-        raise MeasureError(f"READY rises at {ready[0] * 1e9:.2f} ns, after the first access")
-    counted = edges[(edges > release[0] - period / 4) & (edges <= ready[0])]
-    return len(counted)
+    counted = None
+    for release in releases:
+        ready = rises(waves, "v(ready)", vdd, after=release)
+        if len(ready) == 0:
+            raise MeasureError(f"READY never rises after the reset release at {release * 1e9:.1f} ns")
+        later = [i for i, cycle in enumerate(plan) if edges[i] > release and cycle.phase.startswith(("read", "write"))]
+        if later and ready[0] > edges[later[0]]:
+            raise MeasureError(f"READY rises at {ready[0] * 1e9:.2f} ns, after the first access at "
+                               f"{edges[later[0]] * 1e9:.1f} ns")
+        if counted is None:
+            counted = len(edges[(edges > release - period / 4) & (edges <= ready[0])])
+    return counted
 
 
 def undecided_samples(waves, vdd, edges, plan, period, bits):
     """Calibration decisions that sit away from both rails when the controller samples them."""
     count = 0
     for cycle, start in zip(plan, edges):
-        if cycle.phase != "calibration":
+        if cycle.phase not in ("calibration", "recalibration"):
             continue
         sample = start + period / 2
         if level(waves.at("v(cal)", sample), vdd) != 1:
@@ -76,8 +80,8 @@ def reads(waves, vdd, edges, plan, period, bits):
     errors = 0
     untoggled = 0
     access = []
-    splits = []
-    first = True
+    splits = {"bitline": [], "input": []}
+    previous = None
     enables = waves.crossings("v(xcore.sae)", vdd / 2, "rise")
     for cycle, start in zip(plan, edges):
         if not cycle.phase.startswith("read"):
@@ -91,7 +95,7 @@ def reads(waves, vdd, edges, plan, period, bits):
         if len(sae) == 0:
             raise MeasureError(f"SAE does not fire in the read at {start * 1e9:.1f} ns")
 
-        # data, toggles and last crossing
+        # data, toggles of the outputs that change, and last crossing
         last = 0.0
         toggled = True
         for bit in range(bits):
@@ -101,23 +105,25 @@ def reads(waves, vdd, edges, plan, period, bits):
                 errors += 1
             crossing = waves.crossings(name, vdd / 2)
             crossing = crossing[(crossing > start) & (crossing < sample)]
+            changes = previous is None or (previous.data >> bit) & 1 != expected
             if len(crossing) == 0:
-                toggled = False
+                toggled = toggled and not changes
             else:
                 last = max(last, crossing[-1] - start)
-        if not toggled and not first:
+        if previous is not None and not toggled:
             untoggled += 1
-        if toggled:
+        if toggled and last > 0:
             access.append(last)
 
-        # split on the selected pair when SAE fires
+        # split on the selected bitlines and on the amplifier inputs when SAE fires
         column_low = cycle.address & 1
         for bit in range(bits):
+            sign = 1 if (cycle.data >> bit) & 1 else -1
             column = 2 * bit + column_low
-            split = waves.at(f"v(xcore.bl{column})", sae[0]) - waves.at(f"v(xcore.blb{column})", sae[0])
-            expected = (cycle.data >> bit) & 1
-            splits.append(split if expected else -split)
-        first = False
+            for kind, high, low in (("bitline", f"v(xcore.bl{column})", f"v(xcore.blb{column})"),
+                                    ("input", f"v(xcore.sain{bit})", f"v(xcore.sainb{bit})")):
+                splits[kind].append(sign * (waves.at(high, sae[0]) - waves.at(low, sae[0])))
+        previous = cycle
     if not access:
         raise MeasureError("no read toggled its outputs")
     return errors, untoggled, access, splits
@@ -157,8 +163,10 @@ def figures(waves, vdd, plan, period, stop, bits):
     result["untoggled_reads"] = untoggled
     if untoggled == 0:
         result["t_access_ns"] = max(access) * 1e9
-    worst = min(splits)
-    result["split_sae_mv"] = worst * 1e3
+    result["split_sae_mv"] = min(splits["bitline"]) * 1e3
+    result["split_sae_max_mv"] = max(splits["bitline"]) * 1e3
+    result["split_sain_mv"] = min(splits["input"]) * 1e3
+    worst = min(min(splits["bitline"]), min(splits["input"]))
     result["split_sae_weak_mv"] = worst * weak_cell_ratio(waves) * 1e3
 
     alternating = [i for i, cycle in enumerate(plan) if cycle.phase == "read alternating"]

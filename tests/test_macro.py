@@ -33,7 +33,9 @@ def test_known_figures(name):
     assert result["q_undecided"] == 0
     assert result["t_access_ns"] == pytest.approx(2.1, abs=0.01)
     assert result["split_sae_mv"] == pytest.approx(30.0, abs=0.3)
-    assert result["split_sae_weak_mv"] == pytest.approx(30.0 * WEAK_RATIO, abs=0.3)
+    assert result["split_sae_max_mv"] == pytest.approx(90.0, abs=0.3)
+    assert result["split_sain_mv"] == pytest.approx(18.0, abs=0.3)
+    assert result["split_sae_weak_mv"] == pytest.approx(18.0 * WEAK_RATIO, abs=0.3)
     assert result["idd_read_ua"] == pytest.approx(100.0, rel=0.01)
     assert result["idd_standby_ua"] == pytest.approx(1.0, rel=0.01)
 
@@ -64,6 +66,42 @@ def test_split_of_the_wrong_sign_is_negative():
     result = figures(None, waves)
     print(result)
     assert result["split_sae_mv"] < -29
+
+
+def test_swapped_amplifier_inputs_give_a_negative_split():
+    waves = read(CASES / "macro_worst_last.txt")
+    swap = waves.signals["v(xcore.sain0)"].copy()
+    waves.signals["v(xcore.sain0)"] = waves.signals["v(xcore.sainb0)"]
+    waves.signals["v(xcore.sainb0)"] = swap
+    result = figures(None, waves)
+    print(result)
+    assert result["split_sain_mv"] < -17
+    assert result["split_sae_weak_mv"] < 0
+
+
+def test_output_that_keeps_its_data_is_not_untoggled():
+    waves = read(CASES / "macro_worst_last.txt")
+    late = waves.time > 89e-9
+    waves.signals["v(q1)"] = np.where(late, cases.VDD, waves.signals["v(q1)"])
+    plan = cases.short_plan()
+    plan[8] = macro.default_schedule.Cycle(8, plan[8].phase, False, plan[8].address, 2)
+    result = macro.figures(waves, cases.VDD, plan, cases.PERIOD, cases.STOP, cases.BITS)
+    print(result)
+    assert result["errors"] == 0
+    assert result["untoggled_reads"] == 0
+    held = macro.figures(waves, cases.VDD, cases.short_plan(), cases.PERIOD, cases.STOP, cases.BITS)
+    print(held)
+    assert held["errors"] == 1
+    assert held["untoggled_reads"] == 1
+
+
+def test_missing_ready_after_a_second_reset_fails():
+    waves = read(CASES / "macro_worst_last.txt")
+    during = np.isclose(waves.time, 115e-9, rtol=0, atol=1e-12)
+    assert during.sum() == 1
+    waves.signals["v(rst_n)"] = np.where(during, 0.0, waves.signals["v(rst_n)"])
+    with pytest.raises(macro.MeasureError):
+        figures(None, waves)
 
 
 def test_middle_level_output_is_undecided():

@@ -13,6 +13,7 @@ from measure.schedule import Cycle  # noqa: E402
 VDD = 1.2
 PERIOD = 10e-9
 BITS = 2
+INPUT_SHARE = 0.6
 EDGE = 0.1e-9
 SAE_DELAY = 1.2e-9
 STOP = 140e-9
@@ -95,6 +96,28 @@ def case(access, splits):
             points.append((STOP, VDD))
             signals[f"v(xcore.{side}{column})"] = points
 
+    # amplifier inputs: the selected pair behind the mux, lagging to a share of the split
+    for bit in range(BITS):
+        for side in ("sain", "sainb"):
+            points = [(0.0, VDD)]
+            for cycle in plan:
+                if not cycle.phase.startswith("read"):
+                    continue
+                data = (cycle.data >> bit) & 1
+                split = splits.get((cycle.index, bit), 60e-3)
+                falling = "sainb" if data else "sain"
+                if split < 0:
+                    falling = "sain" if data else "sainb"
+                if side != falling:
+                    continue
+                start = rise_time(cycle.index)
+                drop = INPUT_SHARE * abs(split)
+                points += [(start + 0.2e-9, VDD), (start + SAE_DELAY, VDD - drop),
+                           (start + SAE_DELAY + 1e-9, VDD - 4 * drop), (start + PERIOD / 2, VDD - 4 * drop),
+                           (start + PERIOD / 2 + 1e-9, VDD)]
+            points.append((STOP, VDD))
+            signals[f"v(xcore.{side}{bit})"] = points
+
     # core supply and read-current probes
     signals["i(vcore)"] = [(0.0, -300e-6), (79.5e-9, -300e-6), (79.6e-9, -100e-6), (100.5e-9, -100e-6),
                            (100.6e-9, -50e-6), (115e-9, -50e-6), (115.1e-9, -1e-6), (STOP, -1e-6)]
@@ -116,9 +139,11 @@ def write(path, signals):
 
 
 def main():
-    # worst access and split on the last read, then on an earlier one
-    write(HERE / "macro_worst_last.txt", case({(6, 1): 1.8e-9, (8, 1): 2.1e-9}, {(6, 0): 45e-3, (8, 0): 30e-3}))
-    write(HERE / "macro_worst_first.txt", case({(6, 1): 2.1e-9, (8, 1): 1.8e-9}, {(6, 0): 30e-3, (8, 0): 45e-3}))
+    # worst access, least split and largest split on the last read, then on an earlier one
+    write(HERE / "macro_worst_last.txt", case({(6, 1): 1.8e-9, (8, 1): 2.1e-9},
+                                              {(6, 0): 45e-3, (8, 0): 30e-3, (5, 1): 80e-3, (7, 1): 90e-3}))
+    write(HERE / "macro_worst_first.txt", case({(6, 1): 2.1e-9, (8, 1): 1.8e-9},
+                                               {(6, 0): 30e-3, (8, 0): 45e-3, (5, 1): 90e-3, (7, 1): 80e-3}))
 
 
 if __name__ == "__main__":
