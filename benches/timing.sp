@@ -173,6 +173,16 @@ let address_margin_ns = (t_wlen - t_address)*1e9
 let wl_off_to_pre_ns = (t_pre_fall - t_wl_fall)*1e9
 print clk_to_wl_ns wl_to_sae_ns clk_to_sae_ns pre_off_to_wl_ns address_margin_ns wl_off_to_pre_ns
 
+echo measuring the wordline pulses of the read (cycle 2) and the write (cycle 3)
+* A read wordline must end after SAE and well before CLK falls, a write wordline must
+* stay for the 4 ns that the write testbench gives its cells.
+meas tran t_wwl when v(wl3)=half rise=1 td=25n
+meas tran t_wwl_fall when v(wl3)=half fall=1 td=25n
+let wl_read_pulse_ns = (t_wl_fall - t_wl)*1e9
+let wl_end_after_sae_ns = (t_wl_fall - t_sae)*1e9
+let wl_write_pulse_ns = (t_wwl_fall - t_wwl)*1e9
+print wl_read_pulse_ns wl_end_after_sae_ns wl_write_pulse_ns
+
 echo checking that exactly one wordline rises in each access cycle
 let wl_sum = v(wl0) + v(wl1) + v(wl2) + v(wl3) + v(wl4) + v(wl5) + v(wl6) + v(wl7) + v(wl8) + v(wl9) + v(wl10) + v(wl11) + v(wl12) + v(wl13) + v(wl14) + v(wl15)
 let rest10 = wl_sum - v(wl10)
@@ -202,12 +212,13 @@ let write_ok = (write_wl_peak gt high) & (write_others_peak lt low) & (write_sae
 let cal_ok = (cal_wl_peak lt low) & (cal_sae_peak gt high) & (cal_eq_peak lt low) & (cal_wen_peak lt low)
 let last_ok = (last_wl_peak gt high) & (last_others_peak lt low)
 let order_ok = (pre_off_to_wl_ns gt 0) & (address_margin_ns gt 0) & (wl_off_to_pre_ns gt 0)
-let checks_failed = 5 - read_ok - write_ok - cal_ok - last_ok - order_ok
+let pulse_ok = (wl_end_after_sae_ns gt 0) & (wl_read_pulse_ns lt 1) & (wl_write_pulse_ns gt 4)
+let checks_failed = 6 - read_ok - write_ok - cal_ok - last_ok - order_ok - pulse_ok
 let write_sae_peak_mv = write_sae_peak*1e3
 let cal_wl_peak_mv = cal_wl_peak*1e3
 let others_peak_mv = (read_others_peak + write_others_peak + last_others_peak)*1e3
 print write_sae_peak_mv cal_wl_peak_mv others_peak_mv
-print read_ok write_ok cal_ok last_ok order_ok checks_failed
+print read_ok write_ok cal_ok last_ok order_ok pulse_ok checks_failed
 .endc
 
 .end

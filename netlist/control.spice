@@ -59,8 +59,17 @@ xeq_0 EQ_X EQ_N VDD VSS inv
 xeq_1 EQ_X EQ_N VDD VSS inv
 xeq_2 EQ_X EQ_N VDD VSS inv
 
+* End the read wordline at sense enable
+* The pulse is timed from the delayed clock, not from WLEN, so it cannot ring.
+* Writes keep the wordline for the whole high phase.
+xrd_d1 CLKD CLKD_R1 VDD VSS inv
+xrd_d2 CLKD_R1 CLKD_R2 VDD VSS inv
+xrd_d3 CLKD_R2 CLKD_N VDD VSS inv
+xrd_kill CLKD_N WRITE RD_KILL VDD VSS nor2
+xrd_en CALR RD_KILL WL_ON VDD VSS nor2
+
 * Enable the wordline, never in calibration
-xwlen_g CLKD CLKB CALR_N WLEN_X VDD VSS nand3
+xwlen_g CLKD CLKB WL_ON WLEN_X VDD VSS nand3
 xwlen_0 WLEN_X WLEN VDD VSS inv
 xwlen_1 WLEN_X WLEN VDD VSS inv
 xwlen_2 WLEN_X WLEN VDD VSS inv
@@ -98,11 +107,13 @@ xwsel1_1 WSEL1_X WSEL1 VDD VSS inv
 xwsel1_2 WSEL1_X WSEL1 VDD VSS inv
 
 * Enable the write drivers
-* WEN waits four more stages for WRITE, which settles late when CALR rises.
+* WEN waits six more stages for WRITE, which settles late when CALR rises.
 xdlyw1 CLKD CLKW1 VDD VSS inv
 xdlyw2 CLKW1 CLKW2 VDD VSS inv
 xdlyw3 CLKW2 CLKW3 VDD VSS inv
-xdlyw4 CLKW3 CLKW VDD VSS inv
+xdlyw4 CLKW3 CLKW4 VDD VSS inv
+xdlyw5 CLKW4 CLKW5 VDD VSS inv
+xdlyw6 CLKW5 CLKW VDD VSS inv
 xwen_g CLKW CLKB WRITE WEN_X VDD VSS nand3
 xwen_0 WEN_X WEN VDD VSS inv
 xwen_1 WEN_X WEN VDD VSS inv
@@ -111,13 +122,19 @@ xwen_2 WEN_X WEN VDD VSS inv
 * Fire the sense amplifiers after the tracking chain
 * CLKB on the gate resets the amplifiers at CLK fall without waiting for the chain.
 xsae_chain CLKB SAE_D VDD VSS sae_chain
-xsae_g SAE_D CLKB WRITE_N SAE_X VDD VSS nand3
+* The gate and driver copy the row nand3 and wordline driver, scaled to the SAE load.
+xsae_g0 SAE_D CLKB WRITE_N SAE_X VDD VSS nand3
+xsae_g1 SAE_D CLKB WRITE_N SAE_X VDD VSS nand3
+xsae_g2 SAE_D CLKB WRITE_N SAE_X VDD VSS nand3
 xsae_0 SAE_X SAE VDD VSS inv
 xsae_1 SAE_X SAE VDD VSS inv
 xsae_2 SAE_X SAE VDD VSS inv
 xsae_3 SAE_X SAE VDD VSS inv
 xsae_4 SAE_X SAE VDD VSS inv
 xsae_5 SAE_X SAE VDD VSS inv
+xsae_6 SAE_X SAE VDD VSS inv
+xsae_7 SAE_X SAE VDD VSS inv
+xsae_8 SAE_X SAE VDD VSS inv
 
 * Estimate wire loads
 * Column controls cross 16 columns (48 um) and the clock spans registers and timing.
