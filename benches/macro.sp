@@ -51,7 +51,7 @@ xdrv_d7 D7 d7_in VDDB 0 sg13g2_buf_2
 xcal CLK RST_N Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 TRIM8 TRIM9 TRIM10 TRIM11 TRIM12 TRIM13 TRIM14 TRIM15 TRIM16 TRIM17 TRIM18 TRIM19 TRIM20 TRIM21 TRIM22 TRIM23 TRIM24 TRIM25 TRIM26 TRIM27 TRIM28 TRIM29 TRIM30 TRIM31 TRIM32 TRIM33 TRIM34 TRIM35 TRIM36 TRIM37 TRIM38 TRIM39
 + CAL READY VDDB 0 calibration
-xcore CLK CAL WE A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7
+xcore CLK CAL READY WE A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 TRIM8 TRIM9 TRIM10 TRIM11 TRIM12 TRIM13 TRIM14 TRIM15 TRIM16 TRIM17 TRIM18 TRIM19 TRIM20 TRIM21 TRIM22 TRIM23 TRIM24 TRIM25 TRIM26 TRIM27 TRIM28 TRIM29 TRIM30 TRIM31 TRIM32 TRIM33 TRIM34 TRIM35 TRIM36 TRIM37 TRIM38 TRIM39
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 VDDC 0 arnica_core
 
@@ -104,6 +104,7 @@ set xtrtol=7
 save v(clk) v(rst_n) v(cal) v(ready) v(xcore.sae) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 save i(vcore) i(vprobe_nominal) i(vprobe_access) i(vprobe_pulldown)
 save v(xcore.bl0) v(xcore.blb0) v(xcore.bl1) v(xcore.blb1) v(xcore.bl2) v(xcore.blb2) v(xcore.bl3) v(xcore.blb3) v(xcore.bl4) v(xcore.blb4) v(xcore.bl5) v(xcore.blb5) v(xcore.bl6) v(xcore.blb6) v(xcore.bl7) v(xcore.blb7)
+save v(xcore.sain0) v(xcore.sainb0) v(xcore.sain1) v(xcore.sainb1) v(xcore.sain2) v(xcore.sainb2) v(xcore.sain3) v(xcore.sainb3) v(xcore.sain4) v(xcore.sainb4) v(xcore.sain5) v(xcore.sainb5) v(xcore.sain6) v(xcore.sainb6) v(xcore.sain7) v(xcore.sainb7)
 save v(xcore.bl8) v(xcore.blb8) v(xcore.bl9) v(xcore.blb9) v(xcore.bl10) v(xcore.blb10) v(xcore.bl11) v(xcore.blb11) v(xcore.bl12) v(xcore.blb12) v(xcore.bl13) v(xcore.blb13) v(xcore.bl14) v(xcore.blb14) v(xcore.bl15) v(xcore.blb15)
 * Cap the step at 0.5 ns: without it every step is the print step.
 tran 20p 1580n 0 0.5n
@@ -111,7 +112,7 @@ rusage all
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata macro.txt v(clk) v(rst_n) v(cal) v(ready) v(xcore.sae) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) i(vcore) i(vprobe_nominal) i(vprobe_access) i(vprobe_pulldown) v(xcore.bl0) v(xcore.blb0) v(xcore.bl1) v(xcore.blb1) v(xcore.bl2) v(xcore.blb2) v(xcore.bl3) v(xcore.blb3) v(xcore.bl4) v(xcore.blb4) v(xcore.bl5) v(xcore.blb5) v(xcore.bl6) v(xcore.blb6) v(xcore.bl7) v(xcore.blb7) v(xcore.bl8) v(xcore.blb8) v(xcore.bl9) v(xcore.blb9) v(xcore.bl10) v(xcore.blb10) v(xcore.bl11) v(xcore.blb11) v(xcore.bl12) v(xcore.blb12) v(xcore.bl13) v(xcore.blb13) v(xcore.bl14) v(xcore.blb14) v(xcore.bl15) v(xcore.blb15)
+wrdata macro.txt v(clk) v(rst_n) v(cal) v(ready) v(xcore.sae) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) i(vcore) i(vprobe_nominal) i(vprobe_access) i(vprobe_pulldown) v(xcore.bl0) v(xcore.blb0) v(xcore.bl1) v(xcore.blb1) v(xcore.bl2) v(xcore.blb2) v(xcore.bl3) v(xcore.blb3) v(xcore.bl4) v(xcore.blb4) v(xcore.bl5) v(xcore.blb5) v(xcore.bl6) v(xcore.blb6) v(xcore.bl7) v(xcore.blb7) v(xcore.bl8) v(xcore.blb8) v(xcore.bl9) v(xcore.blb9) v(xcore.bl10) v(xcore.blb10) v(xcore.bl11) v(xcore.blb11) v(xcore.bl12) v(xcore.blb12) v(xcore.bl13) v(xcore.blb13) v(xcore.bl14) v(xcore.blb14) v(xcore.bl15) v(xcore.blb15) v(xcore.sain0) v(xcore.sainb0) v(xcore.sain1) v(xcore.sainb1) v(xcore.sain2) v(xcore.sainb2) v(xcore.sain3) v(xcore.sainb3) v(xcore.sain4) v(xcore.sainb4) v(xcore.sain5) v(xcore.sainb5) v(xcore.sain6) v(xcore.sainb6) v(xcore.sain7) v(xcore.sainb7)
 .endc
 
 .end

@@ -1,6 +1,6 @@
 * arnica_core: array, periphery, timing and sense row
 
-.subckt arnica_core CLK CAL WE A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 TRIM0 TRIM1 TRIM2 TRIM3
+.subckt arnica_core CLK CAL READY WE A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 TRIM0 TRIM1 TRIM2 TRIM3
 + TRIM4 TRIM5 TRIM6 TRIM7 TRIM8 TRIM9 TRIM10 TRIM11 TRIM12 TRIM13 TRIM14 TRIM15 TRIM16 TRIM17 TRIM18 TRIM19 TRIM20 TRIM21 TRIM22 TRIM23
 + TRIM24 TRIM25 TRIM26 TRIM27 TRIM28 TRIM29 TRIM30 TRIM31 TRIM32 TRIM33 TRIM34 TRIM35 TRIM36 TRIM37 TRIM38 TRIM39 Q0 Q1 Q2 Q3
 + Q4 Q5 Q6 Q7 VDD VSS
@@ -35,8 +35,12 @@ xcolumn6 BL12 BLB12 BL13 BLB13 SAIN6 SAINB6 DR6 PRE_N EQ_N
 xcolumn7 BL14 BLB14 BL15 BLB15 SAIN7 SAINB7 DR7 PRE_N EQ_N
 + RSEL0_N RSEL1_N WSEL0 WSEL1 WEN VDD VSS column
 
+* buffer READY into the sense row
+xth_0 READY READY_N VDD VSS inv
+xth_1 READY_N TH VDD VSS inv
+
 * sense row
-xsense SAIN0 SAINB0 SAIN1 SAINB1 SAIN2 SAINB2 SAIN3 SAINB3 SAIN4 SAINB4 SAIN5 SAINB5 SAIN6 SAINB6 SAIN7 SAINB7 SAE
+xsense SAIN0 SAINB0 SAIN1 SAINB1 SAIN2 SAINB2 SAIN3 SAINB3 SAIN4 SAINB4 SAIN5 SAINB5 SAIN6 SAINB6 SAIN7 SAINB7 SAE TH
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 TRIM8 TRIM9 TRIM10 TRIM11 TRIM12 TRIM13 TRIM14 TRIM15 TRIM16 TRIM17 TRIM18 TRIM19 TRIM20 TRIM21 TRIM22 TRIM23 TRIM24 TRIM25 TRIM26 TRIM27 TRIM28 TRIM29 TRIM30 TRIM31 TRIM32 TRIM33 TRIM34 TRIM35 TRIM36 TRIM37 TRIM38 TRIM39
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 VDD VSS sense_row
 
