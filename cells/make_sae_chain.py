@@ -97,7 +97,8 @@ x += 250
 # wordline driver, so the split stages sit between the WLEN copy and that gate.
 nodes = ["w1"] + [f"s{i}" for i in range(1, len(SPLIT))] + ["OUT"]
 for i, (wp, wn) in enumerate(SPLIT):
-    inverter(f"S{i + 1}", x, nodes[i], nodes[i + 1], wp, wn, "split delay stage")
+    skew = "skewed to switch early on its input's rising edge" if i % 2 == 0 else "skewed for a fast rise"
+    inverter(f"S{i + 1}", x, nodes[i], nodes[i + 1], wp, wn, f"split stage, {skew}; sets the split at SAE")
     x += 250
 
 lines.append("T {Each stage copies its counterpart from the clock buffer to WLEN, with the same load. The SAE gate and driver that follow copy the row gate and wordline driver, so SAE tracks the wordline and the split stages set the split} 0 -800 0 0 0.25 0.25 {}")
