@@ -30,13 +30,55 @@ The first split stage is skewed to a strong NMOS and the second to a strong PMOS
    * - 1.8/0.8 twice, with four SAE gates and twelve inverters
      - 92 ps
      - not probed
-   * - 0.4/1.6 and 2.4/0.4
-     - 57 ps
-     - 103 and 62 mV at tt, 97 and 56 mV at fs_hot
-   * - 0.5/1.2 and 1.8/0.4 (kept)
+   * - 0.5/1.2 and 1.8/0.4
      - 66 ps
-     - see the table below
+     - 99 and 62 mV at ss_hot, 97 and 66 mV at sf_cold, 133 and 80 mV at ff_hot
+   * - 0.4/1.6 and 2.4/0.4 (kept)
+     - 57 ps
+     - 104 and 62 mV at tt, 98 and 57 mV at fs_hot, 110 and 63 mV at ff_hot
 
-A wider SAE gate and driver bought nothing, because the split stages and the copied WLEN edge set the delay. The kept stages sit between the two probed pairs, so the least weak-cell split keeps a margin over the 20 mV that the specification requires plus the 5 mV residual offset, and the largest nominal split stays under 150 mV.
+A wider SAE gate and driver bought nothing, because the split stages and the copied WLEN edge set the delay. The 0.5/1.2 and 1.8/0.4 pair left only 17 mV between the largest nominal split (at ff_hot) and the 150 mV bound, so the kept pair is one notch faster. It balances that bound against the least weak-cell split, which must stay above the specification's 20 mV plus the 5 mV residual offset.
 
 The split on the amplifier inputs is 40 to 45 % below the split on the bitlines at SAE, because the read mux and the input wire delay the inputs by about 20 ps. The amplifier decides on its inputs, so the ``split_at_sae`` row takes the smaller of the two.
+
+The kept chain gave the following in the read probe of the core (trims at code 0, no mismatch, two or three reads of each sign). The weak-cell figure is the least split on the amplifier inputs times the ratio of a 3-sigma weak cell's read current to the nominal cell's, from the read-current probes of the macro testbench run alone at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Wordline to SAE
+     - Nominal split, bitlines
+     - Nominal split, amplifier inputs
+     - Weak-cell ratio
+     - Weak-cell split
+   * - tt
+     - 59 to 61 ps
+     - 100 to 104 mV
+     - 58 to 62 mV
+     - 0.865
+     - 50 mV
+   * - ss_hot
+     - 95 to 97 ps
+     - 80 to 83 mV
+     - 48 to 51 mV
+     - 0.832
+     - 40 mV
+   * - ff_hot
+     - 41 to 43 ps
+     - 105 to 110 mV
+     - 58 to 63 mV
+     - 0.907
+     - 52 mV
+   * - sf_cold
+     - 77 to 79 ps
+     - 76 to 80 mV
+     - 50 to 52 mV
+     - 0.806
+     - 40 mV
+   * - fs_hot
+     - 73 to 76 ps
+     - 97 to 98 mV
+     - 55 to 57 mV
+     - 0.859
+     - 47 mV
