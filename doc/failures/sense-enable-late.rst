@@ -41,7 +41,7 @@ A wider SAE gate and driver bought nothing, because the split stages and the cop
 
 The split on the amplifier inputs is 40 to 45 % below the split on the bitlines at SAE, because the read mux and the input wire delay the inputs by about 20 ps. The amplifier decides on its inputs, so the ``split_at_sae`` row takes the smaller of the two.
 
-The kept chain gave the following in the read probe of the core (trims at code 0, no mismatch, two or three reads of each sign). The weak-cell figure is the least split on the amplifier inputs times the ratio of a 3-sigma weak cell's read current to the nominal cell's, from the read-current probes of the macro testbench run alone at each corner.
+The kept chain gave the following in the read probe of the core (trims at code 0, no mismatch, two or three reads of each sign). The weak-cell figure is the least split on the amplifier inputs times the ratio of a 3-sigma weak cell's read current to the nominal cell's, from a DC deck of the macro testbench's read-current probes at each corner.
 
 .. list-table::
    :header-rows: 1
