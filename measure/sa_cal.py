@@ -10,8 +10,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure.waveform import WaveformError, read  # noqa: E402
 
 WAVES = "sa_cal.txt"
-PRETRIM, CALIBRATE, RESIDUAL, SPLITS = 1, 2, 3, 4
+PRETRIM, CALIBRATE, RESIDUAL, SPLITS, PLUS, MINUS = 1, 2, 3, 4, 5, 6
 STEPS = 15
+PHASE_NAMES = {PRETRIM: "pre-trim ramp", RESIDUAL: "residual ramp", SPLITS: "split ladder",
+               PLUS: "ramp at code +15", MINUS: "ramp at code -15"}
 RAIL = 0.1
 
 
@@ -48,11 +50,20 @@ def near_rail(level, vdd):
 
 def offset(splits, decisions):
     """Split at which the decision turns from Q = 0 to Q = 1, midway between the two samples."""
-    splits = np.asarray(splits)
+    splits = np.asarray(splits, dtype=float)
     decisions = np.asarray(decisions, dtype=bool)
     if decisions.all() or not decisions.any():
         raise MeasureError("the ramp never turns the decision over")
-    return (splits[~decisions].max() + splits[decisions].min()) / 2
+    highest_low = splits[~decisions].max()
+    lowest_high = splits[decisions].min()
+
+    # Refuse a ramp that turns over more than once, since its midpoint means nothing
+    if highest_low >= lowest_high:
+        order = np.argsort(splits, kind="stable")
+        turns = int(np.count_nonzero(np.diff(decisions[order].astype(int))))
+        raise MeasureError(f"the decisions turn over {turns} times along the ramp, "
+                           f"between {lowest_high * 1e3:.2f} and {highest_low * 1e3:.2f} mV")
+    return (highest_low + lowest_high) / 2
 
 
 class Bench:
@@ -83,12 +94,30 @@ class Bench:
             raise MeasureError("READY never rises")
         self.ready = ready[0]
 
-    def offsets(self, phase):
-        rows = self.phase == phase
+    def offsets(self, *phases):
+        rows = np.isin(self.phase, phases)
+        names = " and ".join(PHASE_NAMES[phase] for phase in phases)
         if rows.sum() < 2:
-            raise MeasureError(f"phase {phase} has too few decisions")
-        return np.array([offset(self.split[rows, k], self.decision[rows, k])
-                         for k in range(self.count)])
+            raise MeasureError(f"the {names} has too few decisions")
+        found = []
+        for k in range(self.count):
+            try:
+                found.append(offset(self.split[rows, k], self.decision[rows, k]))
+            except MeasureError as error:
+                raise MeasureError(f"amplifier {k}, {names}: {error}") from None
+        return np.array(found)
+
+    def check_forced(self, phase, code):
+        """Every SAE of a forced phase must see the forced code at the row's gates."""
+        fires = self.fires[self.phase == phase]
+        if len(fires) == 0:
+            raise MeasureError(f"the {PHASE_NAMES[phase]} has no decisions")
+        for moment in fires:
+            seen = self.codes(moment, "trim")
+            for k in range(self.count):
+                if seen[k] != code:
+                    raise MeasureError(f"amplifier {k} sees code {seen[k]} in the "
+                                       f"{PHASE_NAMES[phase]} at {moment * 1e9:.2f} ns")
 
     def codes(self, moment, prefix, suffix=""):
         return [signed_code([self.waves.at(f"{prefix}{5 * k + bit}{suffix}", moment)
@@ -151,12 +180,20 @@ class Bench:
         return worst
 
 
-def trim_step(before, after, codes):
-    """Step from the shift each final code made, least squares over the amplifiers."""
-    codes = np.asarray(codes, dtype=float)
-    if not np.any(codes):
-        raise MeasureError("every final code is zero, so the step is unknown")
-    return float(np.sum(codes * (after - before)) / np.sum(codes * codes))
+def trim_step(plus, minus):
+    """Mean step over the amplifiers, from the offsets at codes +15 and -15."""
+    return float(np.mean((plus - minus) / (2 * STEPS)))
+
+
+def trim_margins(before, plus, minus, step):
+    """Shift left beyond each amplifier's pre-trim offset, on the side that cancels it.
+
+    The side is the one whose code moves the offset towards zero, so a trim of the
+    wrong polarity shows as a negative margin.
+    """
+    direction = -np.sign(before) * np.sign(step)
+    needed = np.where(direction > 0, plus, minus)
+    return -np.sign(before) * needed
 
 
 def measure(path):
@@ -166,17 +203,25 @@ def measure(path):
         raise MeasureError(str(error)) from None
     bench = Bench(waves)
 
-    # Offsets before and after trim
+    # Offsets before trim and at both ends of the range
     before = bench.offsets(PRETRIM)
-    after = bench.offsets(RESIDUAL)
+    bench.check_forced(PLUS, STEPS)
+    bench.check_forced(MINUS, -STEPS)
+    plus = bench.offsets(PLUS)
+    minus = bench.offsets(MINUS)
+    step = trim_step(plus, minus)
+    if step == 0:
+        raise MeasureError("codes +15 and -15 give the same offsets, so the step is unknown")
+
+    # Offsets after trim, from every forced split once READY is high
+    after = bench.offsets(RESIDUAL, SPLITS)
     final = bench.codes(first_after(bench.fires, bench.ready), "trim")
-    step = trim_step(before, after, final)
 
     figures = {
         "pretrim_mv": np.abs(before).max() * 1e3,
         "residual_mv": np.abs(after).max() * 1e3,
         "trim_step_mv": step * 1e3,
-        "trim_margin_mv": (STEPS * step - np.abs(before)).min() * 1e3,
+        "trim_margin_mv": trim_margins(before, plus, minus, step).min() * 1e3,
         "min_split_mv": bench.min_split() * 1e3,
         "cal_cycles": bench.cal_cycles(),
         "q_undecided": bench.undecided(),
@@ -187,6 +232,8 @@ def measure(path):
         figures[f"code_{k}"] = final[k]
         figures[f"pretrim_{k}_mv"] = before[k] * 1e3
         figures[f"residual_{k}_mv"] = after[k] * 1e3
+        figures[f"plus15_{k}_mv"] = plus[k] * 1e3
+        figures[f"minus15_{k}_mv"] = minus[k] * 1e3
     return figures
 
 

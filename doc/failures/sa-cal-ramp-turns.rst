@@ -1,0 +1,16 @@
+Offset ramps that turn over more than once
+==========================================
+
+The sense-row testbench finds each offset as the midpoint between the largest forced split that reads 0 and the smallest that reads 1. Until now it took that midpoint even when the decisions, sorted by split, turned over several times, so a ramp broken by the simulator still gave a figure.
+
+Cause
+-----
+
+At 1.32 V and 125 C a nearly balanced decision depends on the solver's error. In a single-tile probe at code 0 the decision turned over five times between 0 and +12 mV at a relative tolerance of 5e-4, and once with 1e-5 and a 20 ps largest step. A residual of 6.7 mV with a step of 4.6 mV cannot come from a working search, and came from such ramps.
+
+Fix
+---
+
+The measurement now fails on a ramp whose sorted decisions turn over more than once, and names the amplifier, the ramp and the span where it happens. The test case ``sa_cal_turned.txt`` flips one pre-trim decision and must fail.
+
+Applied to the testbench as it stood (relative tolerance 5e-4, largest step 0.5 ns), `signoff sim signoff/arnica.toml sa_cal --corner ff_hot --samples 2` failed in sample 1 with a pre-trim ramp that turned over three times between 2.70 and 5.19 mV. Sample 2 stopped at 436.5 ns with a time step too small, as it did in the CI run. Sample 1 took 358 s, 35,466 iterations and 6,812 accepted time points over 73 cycles.
