@@ -12,3 +12,8 @@ Fix
 ---
 
 The testbench sets a relative tolerance of 5e-4. The same sample then ran to the end in 9.5 CPU minutes.
+
+Later
+-----
+
+A relative tolerance of 5e-4 let nearly balanced decisions turn over along the offset ramps at ff_hot, so the testbench went back to 1e-4 once it was built on the product's columns and control block. fs_hot sample 1 and ff_hot sample 1 of that testbench then ran to the end.
