@@ -107,6 +107,7 @@ def build(path, amps, mismatch=False, undecided=False, turned=None, short_code=F
         f.write(" time " + " ".join(names) + "\n")
         for i, t in enumerate(times):
             f.write(f" {t:.8e} " + " ".join(f"{c[i]:.8e}" for c in cols) + "\n")
+    print(f"wrote {path.name}: {len(cycles)} cycles, {n} amplifiers")
 
 build(HERE / "sa_cal_two.txt", [(7, -1), (-5, 2)])
 build(HERE / "sa_cal_two_swapped.txt", [(-5, 2), (7, -1)])
