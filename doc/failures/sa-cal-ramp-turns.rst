@@ -29,8 +29,14 @@ The testbench is back at a relative tolerance of 1e-4 with a largest step of 0.5
    * - ff_hot sample 1
      - none of 32
      - 1,742 s
+   * - ff_hot sample 2
+     - none of 32
+     - 1,811 s
    * - fs_hot sample 1
      - none of 32
      - 1,690 s
+   * - fs_hot sample 3
+     - none of 32
+     - 1,843 s
 
 The same settings cost about 40 % more a cycle than 5e-4 (see the note on the run time of the sense-row testbench).

@@ -1,7 +1,7 @@
-Residual offset over 5 mV at fs_hot
-===================================
+Residual offset over 5 mV at the hot corners
+============================================
 
-With the sense-row testbench built on the product's columns and control block, fs_hot sample 1 gave a residual of 5.26 mV on amplifier 0 and sample 3 gave 5.85 mV on amplifier 7, both over the 5 mV limit of the specification. The run was made with a copy of the sense row whose TH pin is left open, so the half step that TH adds after READY was not applied. Every ramp of the run was monotonic.
+With the sense-row testbench built on the product's columns and control block, fs_hot sample 1 gave a residual of 5.26 mV on amplifier 0 and sample 3 gave 5.85 mV on amplifier 7, both over the 5 mV limit of the specification. At ff_hot, sample 2 gave 5.91 mV (amplifier 3, code -2) and sample 1 gave 4.99 mV. The run was made with a copy of the sense row whose TH pin is left open, so the half step that TH adds after READY was not applied. Every ramp of the run was monotonic.
 
 What the run shows
 ------------------

@@ -46,6 +46,20 @@ Every figure below is user CPU time of one ngspice process, from ``rusage all`` 
      - 85,559
      - 16,845
      - 1,742 s
+   * - product columns and control, reltol 1e-4
+     - ff_hot sample 2
+     - 65
+     - 3,178
+     - 83,588
+     - 16,776
+     - 1,811 s
+   * - product columns and control, reltol 1e-4
+     - fs_hot sample 3
+     - 65
+     - 3,178
+     - 84,617
+     - 16,244
+     - 1,843 s
 
 The transistor count of the present testbench splits as follows: sense row 1,000, control block 578, bitline equivalents on both pairs 512, the 40 kit multiplexers that force the codes 480, columns 176, controller buffers 168, and bench drivers and loads 264.
 
