@@ -74,9 +74,6 @@ One Newton iteration costs about 20 ms with 3,178 transistors, against about 9 m
    * - Relative tolerance
      - Iterations a cycle
      - CPU time a cycle
-   * - 1e-3
-     - not measured beyond 25 ns
-     - not measured beyond 25 ns
    * - 5e-4
      - 720
      - 17.5 s
