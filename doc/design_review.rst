@@ -98,3 +98,83 @@ Second round
      - serious
      - The order is 1, 0, 1, 3, 2, 4, 5, 7, 6, 8, 9, 11, 10 and so on, whose data alternate on every read.
      - ``tests/test_schedule.py`` checks that every read toggles every output. The ``read_toggle`` row fails a run in which any read after the first leaves an output unchanged (no such read at tt, ss_hot, sf_cold and fs_hot in the CI run).
+
+Review of the first whole macro
+-------------------------------
+
+A clean-clone CI run of the first whole macro and a reading of its netlists, benches, measurement and controller found V1 to V13. Two single-tile probes of the sense amplifier backed V8, V9 and V12.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - The split at SAE is 717 mV on the nominal cell at tt (620 mV for a 3-sigma weak cell), so SAE fires long after the bitline resolves, and the amplifier trimmed at VDD reads 0.3 to 0.4 V lower in common mode.
+     - serious
+     - The SAE chain copies the path only as far as WLEN, the SAE gate and driver stand in for the row gate and wordline driver, and two split stages set the split (SAE 57 ps after the wordline at tt).
+     - Rows ``split_at_sae`` (weak-cell split on the smaller of bitlines and amplifier inputs, raised to at least 25 mV, the specification's 20 mV plus the 5 mV residual) and ``split_at_sae_max`` (nominal split at most 150 mV) in the macro testbench at every corner. Whole-core probes are in ``doc/failures/sense-enable-late.rst``.
+   * - V2
+     - The wordline stays high for the whole high phase, so every read swings 16 bitlines by about 1 V and supply current is 265.6 uA at tt.
+     - serious
+     - The read wordline ends a fixed three stages after the delayed clock, just after SAE. Writes keep the whole high phase.
+     - ``cycle_checks`` holds the read wordline to end after SAE and within 1 ns, and the write wordline to last over 4 ns. ``write_flip`` and ``write_3sigma`` stay met at sf_cold. ``supply_current`` is still open: the bitline swing halved but the probe's current fell only from 277 to 267 uA, because about 1 pC a cycle goes into resetting the sense amplifiers.
+   * - V3
+     - Pre-trim offset sigma is about 10 mV, twice the budget, and the step runs from 2.2 to 4.6 mV across corners, leaving 6.7 mV residual at ff_hot.
+     - serious
+     - A sensitivity run found the input pair and the cross-coupled NMOS dominant. Input pair 6/0.75 um, cross-coupled NMOS 4/0.5 um, PMOS 1/0.26 um. The unit gives 1.05 mV a step at sf_cold to 2.33 mV at ff_hot. A half unit, switched on by TH from READY after calibration, centres the search.
+     - 30-seed single-tile Monte Carlo at tt: sigma 4.43 mV, worst 9.8 mV (``doc/failures/sense-offset-sigma.rst``). The ``trim`` testbench measures every position at every corner (rows ``trim_monotonic`` and ``trim_step_uniform``), and ``residual_offset`` holds the result.
+   * - V4
+     - Five of 20 sense-row runs and the ff_hot macro run stop with a time step too small.
+     - serious
+     - The power-up state of V7 removes the metastable start of the macro. The sense-row testbench runs at reltol 1e-4, under which its ramps stay monotonic.
+     - Every row at every corner and sample in CI, where a stopped run fails its rows. The three sense-row samples that stopped before (ff_hot 2, fs_hot 1 and 3) ran to the end on the rebuilt testbench.
+   * - V5
+     - CI passes a small machine's limit: 268 CPU minutes before the drawn row, faults and model.
+     - serious
+     - The macro runs with the trapezoidal method and a 1 ns largest step (a fifth fewer iterations over its first 300 ns), and the sense tile went from 125 to 95 devices.
+     - Open. The CPU sum of the whole sign-off is measured in every CI run and recorded in the README, and is still above 180 CPU minutes (see ``doc/failures/macro-run-time.rst`` and ``doc/failures/sa-cal-run-time.rst``).
+   * - V6
+     - A split ladder of 20, 10, 5, 4 and 3 mV reports an amplifier that fails at 10 mV as about 18 mV.
+     - minor
+     - The ladder is 20, 16, 12, 10, 8, 6, 5, 4 and 3 mV.
+     - ``min_split`` in ``sa_cal``.
+   * - V7
+     - The initial solution puts both storage nodes of all 256 cells at 0.55 V, so the first wordline resolves 16 metastable cells.
+     - serious
+     - Every cell has a fixed-seed power-up state typed out by the array generator, and the input registers and sense latches start with Q low.
+     - The ``power_up`` testbench and its row ``power_up_state`` (no storage node within 10 % of mid-supply) at every corner. ``tests/test_power_up.py``.
+   * - V8
+     - At hot corners the simulator decides near-threshold reads, and ``offset()`` returns a midpoint of a ramp that is not monotonic.
+     - serious
+     - ``offset()`` fails on a ramp that turns over more than once. Single-tile decisions are monotonic with Gear at reltol 1e-4 and a 50 ps largest step, and no ramp of the sense-row testbench turned over at reltol 1e-4.
+     - ``tests/test_sa_cal.py`` (case ``sa_cal_turned.txt``), and every ramp of every ``sa_cal`` run in CI. The tolerance study is in ``doc/failures/sense-decision-tolerance.rst``.
+   * - V9
+     - ``trim_covers`` is extrapolated from a mean step, and the X side covers less than the formula says.
+     - serious
+     - ``sa_cal`` forces codes of +15 and -15 through kit mux cells in two phases, and judges each amplifier on the side that its offset needs.
+     - ``trim_covers`` in ``sa_cal``, and ``tests/test_sa_cal.py`` (case ``sa_cal_short_code.txt``).
+   * - V10
+     - CAL is low during reset and for two falls after, so a write in that window lands, reads run at code 0, and a warm reset clears the codes under a read.
+     - serious
+     - CAL rises at reset assertion and stays high until done. The codes and READY change only at a falling edge.
+     - The macro schedule holds WE, address 1 and data 0xFF through a warm reset and the recalibration, then reads word 1 back as 0x00 (``checkerboard`` and ``function_tt``). Failure note ``doc/failures/reset-access.rst``.
+   * - V11
+     - ``sa_cal`` lacks the amplifier-input precharge, fires SAE from a bench pulse and holds the bitlines through calibration.
+     - serious
+     - ``sa_cal`` is built from ``column`` and ``control``, with the forcing network behind pass gates that open only in the ramps and the ladder.
+     - Every ``sa_cal`` run.
+   * - V12
+     - The trim's weight follows overdrive (2.0 mV a unit cold at 1.08 V, 4.6 mV hot at 1.32 V) while the offset does not, so a 3-sigma offset trimmed cold reads hot with about 19 mV left.
+     - serious
+     - The design recalibrates on request: a pulse on RST_N reruns the search without raising a wordline, so the array keeps its data (see the ``V10`` fix). A stretch row that calibrates at one end of the range and reads at the other is not built yet.
+     - None yet. The part is listed in ``signoff/pending`` as ``trim_drift``.
+   * - V13
+     - Checkerboard words are all zeros or all ones, so swapped D or Q wires pass, and the split is measured only on the bitlines.
+     - minor
+     - A walking one with its complement read in between, and the split on the amplifier inputs behind the mux.
+     - ``checkerboard`` and ``function_tt`` count the walking-one reads. ``split_at_sae`` takes the smaller of the two splits.
