@@ -18,7 +18,8 @@ setup:
 # Run the measurement tests, then the whole sign-off.
 test: all
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/arnica.toml | tee build/signoff.log
+	signoff run signoff/arnica.toml | tee build/signoff.log; \
+	  times > build/signoff.cpu; echo "sign-off CPU time, user and system: $$(tail -1 build/signoff.cpu)"
 	@tail -1 build/signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || { echo "sign-off failed"; exit 1; }
 
 # Run the macro testbench at the typical corner.
