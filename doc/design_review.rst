@@ -162,7 +162,7 @@ A clean-clone CI run of the first whole macro and a reading of its netlists, ben
      - CAL is low during reset and for two falls after, so a write in that window lands, reads run at code 0, and a warm reset clears the codes under a read.
      - serious
      - CAL rises at reset assertion and stays high until done. The codes and READY change only at a falling edge.
-     - The macro schedule holds WE, address 1 and data 0xFF through a warm reset and the recalibration, then reads word 1 back as 0x00 (``checkerboard`` and ``function_tt``). Failure note ``doc/failures/reset-access.rst``.
+     - The macro schedule holds WE, address 1 and data 0xFF through a warm reset and the first three cycles after release, then reads word 1 back as 0x00 (``checkerboard`` and ``function_tt``). Failure notes ``doc/failures/reset-access.rst`` and ``doc/failures/warm-reset-write.rst``.
    * - V11
      - ``sa_cal`` lacks the amplifier-input precharge, fires SAE from a bench pulse and holds the bitlines through calibration.
      - serious

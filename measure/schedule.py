@@ -12,6 +12,8 @@ ALTERNATING_READS = 8
 STOPPED_CYCLES = 5
 WALK_BASE = 8
 WARM_TARGET = 1
+# Reset and the first cycles after release, where CAL once fell short
+HELD_AFTER_RELEASE = 3
 
 
 @dataclass(frozen=True)
@@ -86,12 +88,15 @@ def cycles():
     for address, _ in walking_words():
         read("read walking", address)
 
-    # warm reset and recalibration with a write held on the inputs, which must not land
+    # warm reset with a write held on the inputs, which must not land
+    # The write is dropped well before READY returns (8 cycles at every corner
+    # so far), because a write presented after READY is an access and lands.
     blocked = stored[WARM_TARGET] ^ ((1 << BITS) - 1)
     for _ in range(RESET_CYCLES):
         add("warm reset", True, WARM_TARGET, blocked)
-    for _ in range(CALIBRATION_CYCLES):
-        add("recalibration", True, WARM_TARGET, blocked)
+    for cycle in range(CALIBRATION_CYCLES):
+        held = cycle < HELD_AFTER_RELEASE
+        add("recalibration", held, WARM_TARGET if held else 0, blocked if held else 0)
     read("read after reset", WARM_TARGET ^ 1)
     read("read after reset", WARM_TARGET)
 

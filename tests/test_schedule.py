@@ -36,9 +36,14 @@ def test_walking_one_reaches_every_bit_both_ways():
 
 def test_warm_reset_holds_a_write_that_must_not_land():
     plan = schedule.cycles()
-    held = [cycle for cycle in plan if cycle.phase in ("warm reset", "recalibration")]
-    assert len(held) == schedule.RESET_CYCLES + schedule.CALIBRATION_CYCLES
+    window = [cycle for cycle in plan if cycle.phase in ("warm reset", "recalibration")]
+    assert len(window) == schedule.RESET_CYCLES + schedule.CALIBRATION_CYCLES
+    held = window[:schedule.RESET_CYCLES + schedule.HELD_AFTER_RELEASE]
     assert all(cycle.write and cycle.address == schedule.WARM_TARGET for cycle in held)
+
+    # the write is dropped before calibration can end, so none lands after READY
+    assert not any(cycle.write for cycle in window[len(held):])
+    assert schedule.HELD_AFTER_RELEASE < 8
     after = [cycle for cycle in plan if cycle.phase == "read after reset"]
     assert [cycle.address for cycle in after] == [schedule.WARM_TARGET ^ 1, schedule.WARM_TARGET]
     assert after[1].data == held[0].data ^ ((1 << schedule.BITS) - 1)
