@@ -9,19 +9,19 @@ AMPS = range(8)
 LINES = range(40)
 
 # Ramps in mV of forced split, positive when BLB drops
-PRETRIM = [-45, -30, -18, -10, -4, 0, 4, 10, 18, 30, 45]
-PLUS = [-6, -2, 2, 6, 12, 20, 32, 48, 70, 100]
+PRETRIM = [-40, -18, -10, -5, 0, 5, 10, 18, 40]
+PLUS = [-6, 0, 5, 10, 16, 24, 34, 48, 70]
 MINUS = [-split for split in reversed(PLUS)]
 LADDER = [20, 16, 12, 10, 8, 6, 5, 4, 3]
-FINE = [2, -2, 1, -1, 0]
+FINE = [1.5, -1.5, 0]
 
 # Phase numbers, as the measurement reads them
 IDLE, PHASE_PRETRIM, PHASE_CALIBRATE, PHASE_RESIDUAL, PHASE_SPLITS, PHASE_PLUS, PHASE_MINUS = range(7)
-CALIBRATION_CYCLES = 9
+CALIBRATION_CYCLES = 8
 
 # Solver settings
 RELTOL = "1e-4"
-MAX_STEP = "0.5n"
+MAX_STEP = "1n"
 
 # Build the schedule, one (phase, split in mV) per cycle
 cycles = [(IDLE, 0)]
@@ -116,40 +116,42 @@ a("rrst rst_src rst_in 1k")
 a("xdrv_rst rst_n rst_in vddb 0 sg13g2_buf_2")
 a("")
 a("* Hold address, data and write enable low")
-inputs = ["we"] + [f"a{i}" for i in range(5)] + [f"d{i}" for i in range(8)]
-for name in inputs:
-    a(f"r{name} 0 {name}_in 1k")
-    a(f"xdrv_{name} {name} {name}_in vddb 0 sg13g2_buf_2")
+a("rlow 0 low_in 1k")
+a("xdrv_low low low_in vddb 0 sg13g2_buf_2")
 a("")
 a("* Keep CAL from the control block while the controller is held in reset")
-a("* The equaliser stays on in every cycle that registers CAL high, so the reset ramps")
-a("* need it low whatever the controller drives during reset.")
+a("* The controller raises CAL from reset assertion, and the ramps must be read cycles.")
 a("vcalen calen_src 0 " + logic(cal_enable))
 a("rcalen calen_src calen_in 1k")
 a("xdrv_calen cal_enable calen_in vddb 0 sg13g2_buf_2")
 a("xcalgate cal_core cal cal_enable vddb 0 sg13g2_and2_1")
 a("")
 a("* Cycle control, registers and SAE path of the product")
-a("xcontrol clk cal_core we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7")
+a("xcontrol clk cal_core low low low low low low low low low low low low low low")
 a("+ ar1 ar2 ar3 ar4 dr0 dr1 dr2 dr3 dr4 dr5 dr6 dr7")
 a("+ pre_n eq_n wlen sae rsel0_n rsel1_n wsel0 wsel1 wen vdd 0 control")
 a("")
-a("* Load the wordline enable and row address like the decoder")
-for row in range(16):
-    a(f"xwlen_load{row} wlen 0 0 wlen_load{row} vdd 0 nand3")
+a("* Load the wordline enable and row address with the decoder's input gates")
+a("* One device of the summed width stands for each group of gates, since their outputs drive nothing here.")
+a("xwlen_loadp vdd wlen vdd vdd sg13_lv_pmos w=14.4u l=0.13u ng=1 as=4.9p ad=4.9p ps=29.5u pd=29.5u")
+a("xwlen_loadn 0 wlen 0 0 sg13_lv_nmos w=16u l=0.13u ng=1 as=5.4p ad=5.4p ps=33u pd=33u")
 a("cwlen wlen 0 10f")
 for bit in range(1, 5):
-    a(f"xar_inv{bit} ar{bit} ar_n{bit} vdd 0 inv")
-    a(f"xar_nand{bit}_0 ar{bit} 0 ar_load{bit}_0 vdd 0 nand2")
-    a(f"xar_nand{bit}_1 ar{bit} 0 ar_load{bit}_1 vdd 0 nand2")
+    a(f"xar_loadp{bit} vdd ar{bit} vdd vdd sg13_lv_pmos w=2.7u l=0.13u ng=1"
+      " as=0.92p ad=0.92p ps=6.1u pd=6.1u")
+    a(f"xar_loadn{bit} 0 ar{bit} 0 0 sg13_lv_nmos w=2u l=0.13u ng=1"
+      " as=0.68p ad=0.68p ps=4.7u pd=4.7u")
     a(f"car{bit} ar{bit} 0 3f")
 a("")
-a("* Columns with the bitline equivalent on both pairs")
+a("* Columns with the bitline equivalent on the selected pair")
+a("* The second pair sits behind a mux that stays off, so its wire and junctions (about 12 fF)")
+a("* and its own precharge in the column stand for it.")
 for k in AMPS:
     a(f"xcolumn{k} bl0_{k} blb0_{k} bl1_{k} blb1_{k} inp{k} inn{k} dr{k} pre_n eq_n")
     a("+ rsel0_n rsel1_n wsel0 wsel1 wen vdd 0 column")
     a(f"xbl0_{k} bl0_{k} blb0_{k} vdd 0 bitline_eq")
-    a(f"xbl1_{k} bl1_{k} blb1_{k} vdd 0 bitline_eq")
+    a(f"cbl1_{k} bl1_{k} 0 12f")
+    a(f"cblb1_{k} blb1_{k} 0 12f")
     a(f"csain{k} inp{k} 0 2f")
     a(f"csainb{k} inn{k} 0 2f")
 a("")
@@ -173,16 +175,17 @@ for k in AMPS:
           " as=0.17p ad=0.17p ps=1.68u pd=1.68u")
 a("")
 a("* Force codes of +15 and -15 at the row, or pass the controller's codes")
+a("* The controller drives code 0 while it is held in reset, so an OR gate on every line")
+a("* is enough: select sets the magnitude bits and the sign follows the +15 ramp.")
 a("vselect select_src 0 " + logic(select))
 a("rselect select_src select_in 1k")
 a("xdrv_select select select_in vddb 0 sg13g2_buf_8")
 a("vsign sign_src 0 " + logic(sign))
 a("rsign sign_src sign_in 1k")
 a("xdrv_sign forced_sign sign_in vddb 0 sg13g2_buf_2")
-a("xtie forced_one vddb 0 sg13g2_tiehi")
 for line in LINES:
-    forced = "forced_sign" if line % 5 == 4 else "forced_one"
-    a(f"xmux{line} trim{line} cal_trim{line} {forced} select vddb 0 sg13g2_mux2_1")
+    forced = "forced_sign" if line % 5 == 4 else "select"
+    a(f"xforce{line} trim{line} cal_trim{line} {forced} vddb 0 sg13g2_or2_1")
 a("")
 a("* Add the half step once calibration is done")
 a("xth0 ready_n ready vddb 0 sg13g2_inv_1")
