@@ -87,4 +87,36 @@ Attempts
 1. The ramps were cut from 73 to 65 cycles. Points are placed densely where a figure is judged (near zero for the residual and for the ends of the trim range) and sparsely elsewhere, and the residual ramp shares its cycles with the forced-split ladder, whose decisions it uses as well.
 2. A relative tolerance of 5e-4 costs 30 % less a cycle, but it let the pre-trim ramp at ff_hot sample 1 turn over three times in the earlier testbench (see the note on offset ramps that turn over), so the testbench keeps 1e-4.
 
-The run is still about ten times the aim of 2.5 CPU minutes, and the testbench's time limit is set to 45 minutes. Reaching the aim needs fewer transistors evaluated at every step or fewer time points at each clock edge, and neither has been tried yet.
+3. The testbench was cut from 3,178 to 2,284 transistors and from 65 to 58 cycles. The second pair of each column, which sits behind a mux that stays off, keeps its precharge in the column and loses its bitline equivalent to a 12 fF wire load (256 transistors less). Forty OR gates force the codes in place of 40 multiplexers, since the controller drives code 0 while it is held in reset (240 less). One driver holds every address and data input low, and the decoder's input gates on WLEN and the row address are each one device of the summed width (398 less with the drivers). The pre-trim ramp has 9 points, the ramps at codes +15 and -15 have 9 points each on the side where the offsets lie, calibration has 8 cycles and the residual ramp adds 3 points to the ladder. The largest step is 1 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Cycles
+     - Iterations
+     - Accepted points
+     - Rejected points
+     - CPU time
+   * - ff_hot sample 2, before
+     - 65
+     - 83,588
+     - 16,776
+     - 6,094
+     - 1,811 s
+   * - ff_hot sample 2, attempt 3
+     - 58
+     - 81,328
+     - 16,120
+     - 6,052
+     - 1,314 s
+   * - fs_hot sample 3, attempt 3
+     - 58
+     - 79,982
+     - 15,457
+     - 5,826
+     - 1,309 s
+
+The cost of an iteration fell from 21.6 to 16.1 ms, but the iterations a cycle rose from 1,286 to 1,402, and a run still takes about 22 CPU minutes against the aim of 10. Both runs were made from the deck alone with ``ngspice -b`` at a relative tolerance of 1e-4 with gear integration. Every ramp of both runs was monotonic.
+
+Nine tenths of the run time is device evaluation, and seven in eight time points fall within 1.5 ns after a clock edge, where the control block, the SAE path and the amplifiers switch in sequence. The next attempts are therefore a larger truncation-error factor and trapezoidal integration, each with a check that every ramp stays monotonic at ff_hot and fs_hot. Neither has been run yet, and the testbench's time limit stays at 45 minutes.
