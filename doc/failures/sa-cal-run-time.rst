@@ -119,4 +119,4 @@ Attempts
 
 The cost of an iteration fell from 21.6 to 16.1 ms, but the iterations a cycle rose from 1,286 to 1,402, and a run still takes about 22 CPU minutes against the aim of 10. Both runs were made from the deck alone with ``ngspice -b`` at a relative tolerance of 1e-4 with gear integration. Every ramp of both runs was monotonic.
 
-Nine tenths of the run time is device evaluation, and seven in eight time points fall within 1.5 ns after a clock edge, where the control block, the SAE path and the amplifiers switch in sequence. The next attempts are therefore a larger truncation-error factor and trapezoidal integration, each with a check that every ramp stays monotonic at ff_hot and fs_hot. Neither has been run yet, and the testbench's time limit stays at 45 minutes.
+Nine tenths of the run time is device evaluation, and in the ff_hot sample 2 run before attempt 3 nine in ten accepted time points fell within 1.5 ns after a clock edge, where the control block, the SAE path and the amplifiers switch in sequence. The next attempts are therefore a larger truncation-error factor and trapezoidal integration, each with a check that every ramp stays monotonic at ff_hot and fs_hot. Neither has been run yet. The testbench's time limit is 35 minutes, the longest run of attempt 3 with a margin of about 60 %.
