@@ -17,27 +17,7 @@ The macro is designed at transistor level. Leaf cells are xschem schematics, the
  RST_N ─► arnica_cal (calibration controller, falling edge) ◄── Q[7:0]     CAL, READY ◄── arnica_cal
 ```
 
-## Results
-
-Every figure below is from the schematic (no layout is drawn yet) and comes from one CI run of `signoff run signoff/arnica.toml` in a fresh clone, which took 55.7 minutes on 8 cores (361 CPU minutes). A figure that misses its limit, or a run that stopped before its figure, is listed in `signoff/pending` with its reason.
-
-| Figure | tt | ss_hot | ff_hot | sf_cold | fs_hot | Limit |
-|---|---|---|---|---|---|---|
-| Checkerboard and inverse, errors over 256 bits | 0 | 0 | run stopped | 0 | 0 | 0 |
-| Read access, CLK to the last Q (ns) | 1.66 | 2.67 | run stopped | 2.11 | 2.14 | 4 |
-| Calibration, cycles from reset release to READY | 7 | 7 | run stopped | 7 | 7 | 64 |
-| Supply current, alternating reads at 100 MHz (uA) | 265.6 | 229.9 | run stopped | 225.5 | 246.3 | 250 at tt (not met) |
-| Standby current, clock stopped (uA) | 0.08 | 0.16 | run stopped | 0.03 | 1.05 | 2 at ff_hot (stretch) |
-| Bitline split at SAE, weakest read, 3-sigma weak cell (mV) | 620 | 501 | run stopped | 480 | 585 | at least 20 |
-| Residual offset after trim, worst amplifier (mV) | 3.5 | 3.1 | 6.7 | 3.8 | 4.3 | 5 (not met at ff_hot) |
-| Pre-trim offset, worst amplifier (mV) | 31.8 | 34.8 | 31.2 | 29.5 | 23.0 | reported |
-| Trim step (mV) | 2.9 to 3.1 | 2.5 to 2.8 | 4.0 to 4.6 | 2.2 to 2.4 | 2.8 to 3.1 | |
-| Trim margin beyond the pre-trim offset, least (mV) | 12.1 | 5.7 | 31.9 | 3.9 | 19.4 | at least 0 |
-| Smallest forced split that reads correctly (mV) | 4.4 | 3.9 | 18.2 | 3.9 | 4.9 | 20 |
-| Read noise margin at 1.08 V, least of 20 samples (mV) | | | | | 166.4 (least of all corners) | at least 120 |
-| Write failures, 20 samples and a 3-sigma cell | | | | 0 | | 0 |
-
-The sense-row figures are over four mismatch samples of eight amplifiers each, from the samples that ran to the end. Five of the 20 runs stopped with a time step that was too small (one each at ss_hot, ff_hot and sf_cold, two at fs_hot). The macro testbench at ff_hot stopped at 10.3 ns for the same reason. The macro testbench took 58.8 CPU minutes at tt (89,407 iterations) and 56.3 at ss_hot in scratch runs of an earlier version of the deck (before the trim units were widened and gmin raised), so the whole sign-off misses its 30-minute aim.
+@@RESULTS@@
 
 ## Setting up and running
 
@@ -49,13 +29,15 @@ To run the macro testbench at the typical corner on a fresh machine:
 make setup macro
 ```
 
-To pass the tests (the measurement tests, then `signoff run signoff/arnica.toml` over every corner):
+To pass the tests (the measurement tests, then `signoff run signoff/arnica.toml` over every corner and its planted fault):
 
 ```
 make setup test
 ```
 
-`make setup` installs the Debian and Python packages that the build uses. CI runs `.ci/run`, which does the same and then prints the open items.
+`make setup` installs the Debian and Python packages that the build uses. CI runs `.ci/run`, which does the same and then prints the open items. `make test` also prints the CPU time of the whole sign-off, summed over every process.
+
+Runs outside CI are make targets: `make crossings` runs each block's shortest testbench at the corner crossings (results in `doc/crossings.rst`), and `make macro-mismatch` runs the macro with mismatch on every device at two seeds at ss_hot and fs_hot (not run yet).
 
 ## Ports
 
@@ -71,6 +53,10 @@ make setup test
 
 The core registers CAL with A, D and WE at the rising edge of CLK, so a cycle is wholly a calibration cycle or wholly an access. In a calibration cycle no wordline rises, no write driver acts, the equaliser stays on through sense enable and the mux selects column 0. The controller samples Q and launches the next trial code at the falling edge of CLK, so a code has half a cycle to settle before the amplifier fires.
 
+CAL rises as soon as RST_N is asserted and stays high until the search is done, so a write presented during reset never lands. The codes and READY change only at a falling edge of CLK, while the amplifiers are in reset. READY also drives the half-step input TH of every amplifier: the search decides at whole trim codes, and reads then take place half a step further on, which leaves at most half a step of offset. A pulse on RST_N at any time recalibrates without raising a wordline, so the array keeps its data. Use it after a large change of temperature or supply, because the trim step follows the input pair's overdrive and a code found cold is too weak hot.
+
+In a read the wordline ends just after sense enable, which comes about 60 ps after the wordline rises at tt, so the selected bitlines split by about 100 mV at sense enable instead of swinging to ground.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -80,6 +66,7 @@ The core registers CAL with A, D and WE at the rising edge of CLK, so a cycle is
 | rtl/ | calibration controller and its d_cosim wrapper |
 | benches/ | ngspice testbenches |
 | measure/ | Python measurement of the testbenches' waveforms |
-| tests/ | pytest tests, with their inputs in tests/cases/ |
+| tests/ | pytest tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | sign-off configuration, the locked limits and the open items |
-| doc/ | design review and notes on design failures |
+| crossings/ | configuration of the corner crossings, run outside CI |
+| doc/ | design review, corner crossings and notes on design failures |
