@@ -14,6 +14,7 @@ WAVEFORMS = "macro.txt"
 STANDBY_SETTLE = 30e-9
 RAIL_BAND = 0.1
 WEAK_SIGMA = 3
+CALIBRATING = ("reset", "calibration", "warm reset", "recalibration")
 
 
 class MeasureError(Exception):
@@ -84,6 +85,9 @@ def reads(waves, vdd, edges, plan, period, bits):
     previous = None
     enables = waves.crossings("v(xcore.sae)", vdd / 2, "rise")
     for cycle, start in zip(plan, edges):
+        # Forget the last read across calibration, whose decisions drive Q
+        if cycle.phase in CALIBRATING:
+            previous = None
         if not cycle.phase.startswith("read"):
             continue
 
