@@ -1,7 +1,7 @@
 Supply current over the limit at tt
 ====================================
 
-The specification allows 250 uA for reads alternating between two words at 100 MHz, 1.2 V and 27 C. The first whole macro drew 265.6 uA, and the macro with the resized sense amplifier draws 327.5 uA (macro testbench at tt, ``signoff sim``).
+The specification allows 250 uA for reads alternating between two words at 100 MHz, 1.2 V and 27 C. The first whole macro drew 265.6 uA, and the macro with the resized sense amplifier draws 357.4 uA (macro testbench at tt in the clean-clone CI run).
 
 Cause
 -----
@@ -19,7 +19,7 @@ Attempts
    * - Read wordline ended just after SAE (first amplifier)
      - Bitline swing halved (1,222 mV to 564 to 611 mV at tt), but the current in a whole-core probe of two reads fell only from 277 to 267 uA
    * - Resized amplifier, same wordline pulse
-     - 361 uA in the same probe, 327.5 uA in the macro testbench at tt, because the input pair's kickback pulls both bitlines down through the open mux and the reset charge grew
+     - 361 uA in the same probe, 357.4 uA in the macro testbench at tt, because the input pair's kickback pulls both bitlines down through the open mux and the reset charge grew
    * - Read mux opened at SAE (nand3 with SAE on the column select)
      - Bitline swing 540 mV instead of 700 mV at tt, but the probe current stayed at 366 uA, and SAE came 13 ps later, which raised the nominal split by a quarter. Not kept
 
