@@ -117,7 +117,7 @@ A clean-clone CI run of the first whole macro and a reading of its netlists, ben
      - The split at SAE is 717 mV on the nominal cell at tt (620 mV for a 3-sigma weak cell), so SAE fires long after the bitline resolves, and the amplifier trimmed at VDD reads 0.3 to 0.4 V lower in common mode.
      - serious
      - The SAE chain copies the path only as far as WLEN, the SAE gate and driver stand in for the row gate and wordline driver, and two split stages set the split (SAE 57 ps after the wordline at tt).
-     - Rows ``split_at_sae`` (weak-cell split on the smaller of bitlines and amplifier inputs, raised to at least 25 mV, the specification's 20 mV plus the 5 mV residual) and ``split_at_sae_max`` (nominal split at most 150 mV) in the macro testbench at every corner. Whole-core probes are in ``doc/failures/sense-enable-late.rst``.
+     - Rows ``split_at_sae`` (weak-cell split on the smaller of bitlines and amplifier inputs, raised to at least 25 mV, the specification's 20 mV plus the 5 mV residual) and ``split_at_sae_max`` (nominal split at most 150 mV) in the macro testbench at every corner. Whole-core probes are in ``doc/failures/sense-enable-late.rst``. In the clean-clone CI run the nominal split is at most 121.8 mV, but the weak-cell split on the amplifier inputs is 20.0 to 23.9 mV at ff_hot, fs_hot and ss_hot, so ``split_at_sae`` is open.
    * - V2
      - The wordline stays high for the whole high phase, so every read swings 16 bitlines by about 1 V and supply current is 265.6 uA at tt.
      - serious
@@ -127,7 +127,7 @@ A clean-clone CI run of the first whole macro and a reading of its netlists, ben
      - Pre-trim offset sigma is about 10 mV, twice the budget, and the step runs from 2.2 to 4.6 mV across corners, leaving 6.7 mV residual at ff_hot.
      - serious
      - A sensitivity run found the input pair and the cross-coupled NMOS dominant. Input pair 6/0.75 um, cross-coupled NMOS 4/0.5 um, PMOS 1/0.26 um. The unit gives 1.05 mV a step at sf_cold to 2.33 mV at ff_hot. A half unit, switched on by TH from READY after calibration, centres the search.
-     - 30-seed single-tile Monte Carlo at tt: sigma 4.43 mV, worst 9.8 mV (``doc/failures/sense-offset-sigma.rst``). The ``trim`` testbench measures every position at every corner (rows ``trim_monotonic`` and ``trim_step_uniform``), and ``residual_offset`` holds the result.
+     - 30-seed single-tile Monte Carlo at tt: sigma 4.43 mV, worst 9.8 mV (``doc/failures/sense-offset-sigma.rst``). The ``trim`` testbench measures every position at every corner (rows ``trim_monotonic`` and ``trim_step_uniform``), and ``residual_offset`` holds the result. ``residual_offset`` is open: 5.12 mV at tt and 5.38 mV at ss_hot in the CI run, because the search sees a different offset from a read (``doc/failures/sa-cal-equaliser.rst``).
    * - V4
      - Five of 20 sense-row runs and the ff_hot macro run stop with a time step too small.
      - serious
