@@ -137,7 +137,7 @@ A clean-clone CI run of the first whole macro and a reading of its netlists, ben
      - CI passes a small machine's limit: 268 CPU minutes before the drawn row, faults and model.
      - serious
      - The macro runs with the trapezoidal method and a 1 ns largest step (a fifth fewer iterations over its first 300 ns), and the sense tile went from 125 to 95 devices.
-     - Open. The CPU sum of the whole sign-off is measured in every CI run and recorded in the README, and is still above 180 CPU minutes (see ``doc/failures/macro-run-time.rst`` and ``doc/failures/sa-cal-run-time.rst``).
+     - Open. ``make test`` prints the CPU sum of the whole sign-off, recorded in the README: 643 CPU minutes in the clean-clone CI run, far above 180 CPU minutes (see ``doc/failures/macro-run-time.rst`` and ``doc/failures/sa-cal-run-time.rst``).
    * - V6
      - A split ladder of 20, 10, 5, 4 and 3 mV reports an amplifier that fails at 10 mV as about 18 mV.
      - minor

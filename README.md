@@ -19,7 +19,7 @@ The macro is designed at transistor level. Leaf cells are xschem schematics, the
 
 ## Results
 
-Every figure below is from the schematic (the sense row is not drawn yet) and comes from one run of `.ci/run` in a fresh clone of commit f4d5607 with an empty HOME, on 8 cores. The macro figures are the macro testbench's waveforms of that run. Its measurement then counted the first read after the warm reset as untoggled and so printed no access time, which was mended afterwards (`doc/failures/read-toggle-after-calibration.rst`), and the untoggled reads and access times below come from the mended measurement run again on the same waveforms. The sense-row figures are the runs of that CI run that had finished when this table was written (tt, ss_hot and ff_hot, and two samples of sf_cold: 14 of 20 runs). A figure that misses its limit is listed in `signoff/pending` with its reason.
+Every figure below is from the schematic (the sense row is not drawn yet) and comes from one run of `.ci/run` in a fresh clone of commit f4d5607 with an empty HOME, on 8 cores. The macro figures are the macro testbench's waveforms of that run. Its measurement then counted the first read after the warm reset as untoggled and so printed no access time, which was mended afterwards (`doc/failures/read-toggle-after-calibration.rst`), and the untoggled reads and access times below come from the mended measurement run again on the same waveforms. The sense-row figures are over all 20 runs (four mismatch samples of eight amplifiers at each corner). The run ended `SIGNOFF FAIL` on four rows: residual_offset and split_at_sae, which are now listed in `signoff/pending`, and access_time and read_toggle, which the mended measurement meets at every corner. Every other row was met or listed, and the planted trim fault was caught. A figure that misses its limit is listed in `signoff/pending` with its reason.
 
 | Figure | tt | ss_hot | ff_hot | sf_cold | fs_hot | Limit |
 |---|---|---|---|---|---|---|
@@ -31,15 +31,17 @@ Every figure below is from the schematic (the sense row is not drawn yet) and co
 | Nominal bitline split at SAE, largest (mV) | 121.8 | 93.7 | 113.1 | 81.6 | 110.4 | at most 150 |
 | Split at SAE on the amplifier inputs, least nominal (mV) | 35.8 | 28.7 | 22.0 | 34.2 | 27.5 | |
 | Same, derated to a 3-sigma weak cell (mV) | 31.0 | 23.9 | 20.0 | 27.6 | 23.6 | at least 25 (not met at three corners) |
-| Residual offset after trim, worst of the samples run (mV) | 5.12 | 5.38 | 5.46 | 5.44 | | at most 5 (not met) |
-| Pre-trim offset, worst of the samples run (mV) | 13.0 | 13.6 | 21.5 | 13.6 | | reported |
-| Trim range beyond the pre-trim offset, least (mV) | 6.6 | 2.3 | 5.1 | 2.3 | | at least 0 |
-| Smallest forced split read correctly, worst (mV) | 5.6 | 5.9 | 8.2 | 5.9 | | at most 20 |
-| Trim step in the sense-row testbench (mV) | 1.25 to 1.30 | 1.21 to 1.25 | 1.60 to 1.69 | 0.91 | | |
+| Residual offset after trim, worst of the samples run (mV) | 5.12 | 5.38 | 5.46 | 5.44 | 4.21 | at most 5 (not met) |
+| Pre-trim offset, worst of the samples run (mV) | 13.0 | 13.6 | 21.5 | 13.6 | 12.8 | reported |
+| Trim range beyond the pre-trim offset, least (mV) | 6.6 | 2.3 | 5.1 | 2.3 | 2.0 | at least 0 |
+| Smallest forced split read correctly, worst (mV) | 5.6 | 5.9 | 8.2 | 5.9 | 4.8 | at most 20 |
+| Read noise margin at 1.08 V, least of 20 samples (mV) | 220.4 | 212.7 | 172.4 | 255.2 | 166.4 | at least 120 |
+| Storage nodes near mid-supply at power-up | 0 | 0 | 0 | 0 | 0 | 0 |
+| Trim step in the sense-row testbench (mV) | 1.25 to 1.30 | 1.21 to 1.25 | 1.60 to 1.69 | 0.91 to 0.93 | 1.17 to 1.22 | |
 
 The trim testbench (one amplifier, every position from -15.5 to +15.5 steps, TH high) measured a mean step of 1.53 mV at tt, 1.34 at ss_hot, 2.33 at ff_hot, 1.05 at sf_cold and 1.53 at fs_hot, with no position out of order and no step over 1.52 times the mean. A 30-seed single-tile Monte Carlo at tt gave a pre-trim offset sigma of 4.43 mV (`doc/failures/sense-offset-sigma.rst`). The corner crossings are in `doc/crossings.rst`.
 
-Each macro run took 2,280 to 2,550 s of analysis time for its 200 cycles, and each sense-row run about 22 CPU minutes, so the whole sign-off costs about 700 CPU minutes, far above the 180 CPU minutes that a 2-core CI machine allows. `make test` prints the measured sum at the end of every run. The clean-clone run above had not finished its last sense-row runs when this was written, so its sum is not recorded yet.
+Each macro run took 2,280 to 2,550 s of analysis time for its 200 cycles, and each sense-row run about 22 CPU minutes. The whole sign-off of that run, faults included, took 643 CPU minutes of user time (summed over every process by `make test`) and 89 minutes on 8 cores, far above the 180 CPU minutes that a 2-core CI machine allows, so it would not fit such a machine's 120 minutes.
 
 ## Setting up and running
 
