@@ -171,8 +171,8 @@ A clean-clone CI run of the first whole macro and a reading of its netlists, ben
    * - V12
      - The trim's weight follows overdrive (2.0 mV a unit cold at 1.08 V, 4.6 mV hot at 1.32 V) while the offset does not, so a 3-sigma offset trimmed cold reads hot with about 19 mV left.
      - serious
-     - The design recalibrates on request: a pulse on RST_N reruns the search without raising a wordline, so the array keeps its data (see the ``V10`` fix). A stretch row that calibrates at one end of the range and reads at the other is not built yet.
-     - None yet. The part is listed in ``signoff/pending`` as ``trim_drift``.
+     - The design recalibrates on request: a pulse on RST_N reruns the search without raising a wordline, so the array keeps its data (see the ``V10`` fix). ``doc/trim_drift.rst`` gives how far the temperature may move between calibrations.
+     - The stretch row ``trim_drift`` (testbench ``trim_drift``, one amplifier, four samples at tt, ss_hot and ff_hot) calibrates at 1.08 V and -40 C and reads at 1.32 V and 125 C with the same sample and code, and the reverse. Not met: 11.8 mV at ss_hot sample 1 (``signoff sim``, schematic tile).
    * - V13
      - Checkerboard words are all zeros or all ones, so swapped D or Q wires pass, and the split is measured only on the bitlines.
      - minor
