@@ -150,3 +150,24 @@ def test_no_supply_voltage_fails(tmp_path, monkeypatch):
     shutil.copy(CASES / "macro_worst_last.txt", tmp_path / macro.WAVEFORMS)
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     assert macro.main(["macro", str(tmp_path)]) == 2
+
+
+def test_read_after_recalibration_is_not_untoggled():
+    # The last calibration decision leaves Q at the data of the next read, so that read has no edge
+    waves = read(CASES / "macro_worst_last.txt")
+    late = waves.time > 89e-9
+    for bit in range(cases.BITS):
+        waves.signals[f"v(q{bit})"] = np.where(late, cases.VDD, waves.signals[f"v(q{bit})"])
+    plan = cases.short_plan()
+    plan[7] = macro.default_schedule.Cycle(7, "recalibration", False, 0, 0)
+    plan[8] = macro.default_schedule.Cycle(8, plan[8].phase, False, plan[8].address, 3)
+    result = macro.figures(waves, cases.VDD, plan, cases.PERIOD, cases.STOP, cases.BITS)
+    print(result)
+    assert result["errors"] == 0
+    assert result["untoggled_reads"] == 0
+    # read 6 is now the slowest that toggles (1.8 ns)
+    assert result["t_access_ns"] == pytest.approx(1.8, abs=0.01)
+    plan[7] = macro.default_schedule.Cycle(7, "read alternating", False, 0, 0)
+    remembered = macro.figures(waves, cases.VDD, plan, cases.PERIOD, cases.STOP, cases.BITS)
+    print(remembered)
+    assert remembered["untoggled_reads"] == 1
