@@ -5,7 +5,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 XSCHEM_NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all setup xschem netlists cosim test macro macro-mismatch crossings clean
+.PHONY: all setup xschem netlists cosim test macro macro-mismatch crossings rules clean
 
 all: xschem netlists cosim
 
@@ -86,6 +86,15 @@ build/netlist/sense_row.spice: build/xschem/sense_amp.spice netlist/sense_row.sp
 build/netlist/macro_stimulus.spice: benches/make_macro_stimulus.py measure/schedule.py
 	@mkdir -p build/netlist
 	$(PYTHON) $< $@
+
+# Measure LU.b and the wide-metal spacing on the drawn row, and stop on any violation.
+ROW_LAYOUT := build/layout/sense_row.gds
+
+rules:
+	@[ -n "$(PYTHON_EXE)" ] || { echo "PYTHON_EXE must name a Python with the klayout module"; exit 1; }
+	@[ -f $(ROW_LAYOUT) ] || { echo "no $(ROW_LAYOUT): draw the row first"; exit 1; }
+	set -o pipefail; $(PYTHON_EXE) layout/check_rules.py $(ROW_LAYOUT) sense_row | tee build/layout/rules.log
+	@! grep -q '^[a-z_]*_violations = [1-9]' build/layout/rules.log || { echo "the row breaks a rule"; exit 1; }
 
 clean:
 	rm -rf build
