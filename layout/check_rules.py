@@ -1,6 +1,5 @@
 """Latch-up and wide-metal spacing rules."""
 
-import math
 import sys
 from pathlib import Path
 
@@ -91,7 +90,7 @@ def latchup(layout, regions):
     nplus = activ - (psd + regions[NSD_BLOCK])
     substrate_nplus = nplus - well
     ties = ((activ & psd) - well).interacting(regions[CONT])
-    print(f"LU.b: {substrate_nplus.count()} N+ areas outside NWell, {ties.count()} substrate ties")
+    print(f"LU.b: {substrate_nplus.count()} N+ areas in the substrate, {ties.count()} substrate ties")
 
     # grow the ties by the reach with a circle whose corners lie on the radius
     radius = to_dbu(layout, TIE_REACH)
