@@ -5,7 +5,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 XSCHEM_NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all setup xschem netlists cosim test macro macro-mismatch crossings clean
+.PHONY: all setup xschem netlists cosim layout test macro macro-mismatch crossings clean
 
 all: xschem netlists cosim
 
@@ -81,6 +81,20 @@ build/netlist/calibration_walk.spice: netlist/make_calibration.py
 build/netlist/sense_row.spice: build/xschem/sense_amp.spice netlist/sense_row.spice
 	@mkdir -p build/netlist
 	cat $^ > $@
+
+# Draw the sense row: the tile and its eight placements, as .mag and GDS.
+MAGIC_SETUP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/sense_row.gds
+
+build/layout/sense_row.gds: layout/sense_row.tcl
+	@mkdir -p build/layout
+	echo 'if {[catch {source layout/sense_row.tcl} message]} {puts "layout failed: $$message"; exit 1}; quit -noprompt' \
+	  > build/layout/run.tcl
+	magic -dnull -noconsole -rcfile $(MAGIC_SETUP) build/layout/run.tcl > build/layout/magic.log 2>&1 \
+	  || { tail -20 build/layout/magic.log; exit 1; }
+	@grep '^\(tile\|row\):' build/layout/magic.log
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
 # Macro testbench inputs, typed out from the schedule that the measurement reads.
 build/netlist/macro_stimulus.spice: benches/make_macro_stimulus.py measure/schedule.py

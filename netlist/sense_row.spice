@@ -15,75 +15,4 @@ xamp5 INP5 INN5 SAE TH TRIM29 TRIM28 TRIM27 TRIM26 TRIM25 Q5 VDD VSS sense_amp
 xamp6 INP6 INN6 SAE TH TRIM34 TRIM33 TRIM32 TRIM31 TRIM30 Q6 VDD VSS sense_amp
 xamp7 INP7 INN7 SAE TH TRIM39 TRIM38 TRIM37 TRIM36 TRIM35 Q7 VDD VSS sense_amp
 
-* SAE wire across the row, 48 um of Metal2 split over the tiles
-csae0 SAE VSS 1.2f
-csae1 SAE VSS 1.2f
-csae2 SAE VSS 1.2f
-csae3 SAE VSS 1.2f
-csae4 SAE VSS 1.2f
-csae5 SAE VSS 1.2f
-csae6 SAE VSS 1.2f
-csae7 SAE VSS 1.2f
-
-* TH wire across the row beside SAE
-cth0 TH VSS 1.2f
-cth1 TH VSS 1.2f
-cth2 TH VSS 1.2f
-cth3 TH VSS 1.2f
-cth4 TH VSS 1.2f
-cth5 TH VSS 1.2f
-cth6 TH VSS 1.2f
-cth7 TH VSS 1.2f
-
-* Trim wires, half the row on average from the controller side
-ctrim0 TRIM0 VSS 5f
-ctrim1 TRIM1 VSS 5f
-ctrim2 TRIM2 VSS 5f
-ctrim3 TRIM3 VSS 5f
-ctrim4 TRIM4 VSS 5f
-ctrim5 TRIM5 VSS 5f
-ctrim6 TRIM6 VSS 5f
-ctrim7 TRIM7 VSS 5f
-ctrim8 TRIM8 VSS 5f
-ctrim9 TRIM9 VSS 5f
-ctrim10 TRIM10 VSS 5f
-ctrim11 TRIM11 VSS 5f
-ctrim12 TRIM12 VSS 5f
-ctrim13 TRIM13 VSS 5f
-ctrim14 TRIM14 VSS 5f
-ctrim15 TRIM15 VSS 5f
-ctrim16 TRIM16 VSS 5f
-ctrim17 TRIM17 VSS 5f
-ctrim18 TRIM18 VSS 5f
-ctrim19 TRIM19 VSS 5f
-ctrim20 TRIM20 VSS 5f
-ctrim21 TRIM21 VSS 5f
-ctrim22 TRIM22 VSS 5f
-ctrim23 TRIM23 VSS 5f
-ctrim24 TRIM24 VSS 5f
-ctrim25 TRIM25 VSS 5f
-ctrim26 TRIM26 VSS 5f
-ctrim27 TRIM27 VSS 5f
-ctrim28 TRIM28 VSS 5f
-ctrim29 TRIM29 VSS 5f
-ctrim30 TRIM30 VSS 5f
-ctrim31 TRIM31 VSS 5f
-ctrim32 TRIM32 VSS 5f
-ctrim33 TRIM33 VSS 5f
-ctrim34 TRIM34 VSS 5f
-ctrim35 TRIM35 VSS 5f
-ctrim36 TRIM36 VSS 5f
-ctrim37 TRIM37 VSS 5f
-ctrim38 TRIM38 VSS 5f
-ctrim39 TRIM39 VSS 5f
-
-* Output wires to the row edge
-cq0 Q0 VSS 2f
-cq1 Q1 VSS 2f
-cq2 Q2 VSS 2f
-cq3 Q3 VSS 2f
-cq4 Q4 VSS 2f
-cq5 Q5 VSS 2f
-cq6 Q6 VSS 2f
-cq7 Q7 VSS 2f
 .ends
