@@ -5,7 +5,12 @@
 # and each source or drain carries a Metal1 strip to the right edge, where the
 # net's vertical Metal2 track picks it up. Gates reach their nets through short
 # Metal2 lanes and Metal3 jogs; nets with no source or drain run on Metal4.
-# The X half lies below the core and the Y half above it, as mirror images.
+#
+# One half of the tile is drawn and routed with generic net names, once below
+# the centre line for the X side and once mirrored above it for the Y side, so
+# both sides carry the same wiring. The pairs that change sides cross over in
+# a band at the centre line; the Q driver and the sign inverter sit beyond the
+# Y end.
 
 set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 file mkdir $out_dir
@@ -21,6 +26,8 @@ set x_diff [expr {$pad_x + 0.30 + 0.18}]
 set x_end [expr {$pitch - $margin}]
 set stack_gap 0.30
 set well_gap 0.80
+set band 3.2
+set row_pitch 0.52
 
 set m2_tracks {}
 for {set x [expr {$x_diff + 0.25}]} {$x + 0.10 <= $x_end + 1e-6} {set x [expr {$x + 0.41}]} {
@@ -31,13 +38,110 @@ for {set x 0.205} {$x + 0.10 <= $x_end + 1e-6} {set x [expr {$x + 0.41}]} {
     lappend m4_tracks $x
 }
 
-# Nets that run across the row on Metal3 lines, joined at the row's end
+# The sign line runs the whole height on the last Metal4 track
+set ts_x [lindex $m4_tracks end]
+set m4_tracks [lrange $m4_tracks 0 end-1]
+
 set row_nets {SAE TH}
 set power_nets {VDD VSS}
 
+# Generic names of one half, for the X side and the Y side
+array set side_X {S X O Y OUT OUTM OTHER OUTP OB OMB QA QI QB QBI SIGN TS
+    IN_S INP IN_O INN OFF OFFX OFFGATE VSS QPD VDD QND VSS
+    EN0 ENX_N0 EN1 ENX_N1 EN2 ENX_N2 EN3 ENX_N3 ENH ENX_NH
+    CAP0 CX0 CAP1 CX1 CAP2 CX2 CAP3 CX3 CAPH CXH}
+array set side_Y {S Y O X OUT OUTP OTHER OUTM OB OPB QA QBI QB QI SIGN TSB
+    IN_S INN IN_O INP OFF OFFY OFFGATE VDD QPD QP QND Q
+    EN0 ENY_N0 EN1 ENY_N1 EN2 ENY_N2 EN3 ENY_N3 ENH ENY_NH
+    CAP0 CY0 CAP1 CY1 CAP2 CY2 CAP3 CY3 CAPH CYH}
+
+# Pairs that change sides at the centre line, and nets that run straight across
+set pairs {{S O m2} {OUT OTHER m2} {QA QB m2} {IN_S IN_O m4}}
+set through {TAIL TM0 TM1 TM2 TM3}
+set outer_exits {QPD QND QA SIGN}
+
+# Stack list of one half, from the centre line outward. A stack is
+# {kind width islands regions gates}: regions name the source and drain nets
+# ("-" for a shared diffusion with no contact), gates are {net length}.
+# Dummies tie gate, source and drain to one net.
+proc half {} {
+    set list {}
+
+    # input pair and tail, interdigitated with the other half, dummies at both ends
+    lappend list {n 1.5 1 {TAIL TAIL O TAIL S TAIL TAIL VSS}
+        {{TAIL 0.75} {IN_O 0.75} {IN_O 0.75} {IN_S 0.75} {IN_S 0.75} {TAIL 0.75} {SAE 0.13}}}
+
+    # cross-coupled NMOS, interdigitated with the other half
+    lappend list {n 1.0 1 {O O OTHER O O} {{O 0.5} {OUT 0.5} {OUT 0.5} {O 0.5}}}
+    lappend list {n 1.0 1 {S S OUT S S} {{S 0.5} {OTHER 0.5} {OTHER 0.5} {S 0.5}}}
+
+    # fixed load and the buffer's pull-down
+    lappend list {n 3.0 1 {VSS VSS VSS} {{S 1.0} {S 1.0}}}
+    lappend list {n 0.4 1 {VSS OB} {{OUT 0.13}}}
+    lappend list {tie p}
+
+    # cross-coupled PMOS, resets, buffer, latch half and Q driver slot
+    lappend list {well n}
+    lappend list {tie n}
+    lappend list {p 1.0 1 {VDD OUT} {{OTHER 0.26}}}
+    lappend list {p 0.5 1 {S VDD OUT} {{SAE 0.13} {SAE 0.13}}}
+    lappend list {p 1.0 1 {VDD OB} {{OUT 0.13}}}
+    lappend list {p 1.2 1 {VDD - QB} {{OB 0.13} {QA 0.13}}}
+    lappend list {p 3.0 1 {VDD QPD} {{OB 0.13}}}
+    lappend list {tie n}
+    lappend list {well p}
+    lappend list {tie p}
+    lappend list {n 0.6 1 {VSS QB} {{OB 0.13}}}
+    lappend list {n 0.3 1 {QB VSS} {{QA 0.13}}}
+    lappend list {n 1.0 1 {VSS QND} {{OB 0.13}}}
+
+    # trim decoders
+    lappend list {n 0.3 1 {EN0 - VSS - EN1} {{SIGN 0.13} {TM0 0.13} {TM1 0.13} {SIGN 0.13}}}
+    lappend list {n 0.3 1 {EN2 - VSS - EN3} {{SIGN 0.13} {TM2 0.13} {TM3 0.13} {SIGN 0.13}}}
+    lappend list {n 0.3 1 {ENH - VSS} {{SIGN 0.13} {TH 0.13}}}
+    lappend list {tie p}
+    lappend list {well n}
+    lappend list {tie n}
+    lappend list {p 0.3 1 {VDD EN0 VDD EN1 VDD EN2 VDD EN3 VDD ENH VDD}
+        {{SIGN 0.13} {TM0 0.13} {TM1 0.13} {SIGN 0.13} {SIGN 0.13} {TM2 0.13} {TM3 0.13} {SIGN 0.13} {SIGN 0.13} {TH 0.13}}}
+
+    # trim switches, one diffusion for each unit, and the built-in offset
+    foreach {bit islands} {0 1 1 2 2 4 3 4 3 4 H 1} {
+        lappend list [list p 0.15 $islands [list CAP$bit S] [list [list EN$bit 0.13]]]
+    }
+    lappend list {p 0.15 1 {OFF S} {{OFFGATE 0.13}}}
+    lappend list {tie n}
+    lappend list {well p}
+    lappend list {tie p}
+
+    # trim capacitors
+    lappend list {n 0.15 1 {VSS VSS VSS} {{OFF 0.13} {CAP0 0.13}}}
+    lappend list {n 0.15 2 {VSS VSS} {{CAP1 0.13}}}
+    lappend list {n 0.15 4 {VSS VSS VSS VSS} {{CAP2 0.13} {CAP3 0.13} {CAP3 0.13}}}
+    lappend list {tie p}
+    return $list
+}
+
+# Beyond the Y end: the Q driver and the sign inverter
+set y_end {
+    {well n} {tie n}
+    {p 3.0 1 {QP Q} {{QBI 0.13}}}
+    {p 0.3 1 {VDD TSB} {{TS 0.13}}}
+    {tie n} {well p} {tie p}
+    {n 1.0 1 {VSS Q} {{QBI 0.13}}}
+    {n 0.3 1 {VSS TSB} {{TS 0.13}}}
+    {tie p}
+}
+
+# Beyond the X end: the rails that tie the X half's Q driver slot
+set x_end_list {{well n} {tie n} {well p} {tie p}}
+
+# Drawing primitives; flip mirrors every shape about the centre line
+set flip 0
 proc um {value} { return [format "%.3fum" $value] }
 
 proc rect {layer x1 y1 x2 y2} {
+    if {$::flip} { lassign [list [expr {-$y2}] [expr {-$y1}]] y1 y2 }
     box values [um $x1] [um $y1] [um $x2] [um $y2]
     paint $layer
 }
@@ -46,87 +150,12 @@ proc via {layer x y} {
     rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
-# Stack list of one half, from the core outward. A stack is
-# {kind width islands regions gates}: regions name the source and drain nets
-# ("-" for a shared diffusion with no contact), gates are {net length}.
-proc half {side} {
-    if {$side eq "X"} {
-        array set n {S X O Y OUT OUTM OTHER OUTP OB OMB LAT LA QA QI QB QBI TS TS EN ENX_N CAP CX OFF OFFX OFFGATE VSS}
-    } else {
-        array set n {S Y O X OUT OUTP OTHER OUTM OB OPB LAT LB QA QBI QB QI TS TSB EN ENY_N CAP CY OFF OFFY OFFGATE VDD}
-    }
-    set s $n(S); set en $n(EN); set cap $n(CAP); set ts $n(TS)
-    set list {}
-
-    # cross-coupled NMOS, common centroid with the other half
-    lappend list [list n 1.0 1 {Y Y OUTP Y Y} {{Y 0.5} {OUTM 0.5} {OUTM 0.5} {Y 0.5}}]
-    lappend list [list n 1.0 1 {X X OUTM X X} {{X 0.5} {OUTP 0.5} {OUTP 0.5} {X 0.5}}]
-    lappend list {tie p}
-
-    # cross-coupled PMOS, resets, output buffer and latch half
-    lappend list {well n}
-    lappend list {tie n}
-    lappend list [list p 1.0 1 [list VDD $n(OUT)] [list [list $n(OTHER) 0.26]]]
-    lappend list [list p 0.5 1 [list $s VDD $n(OUT)] {{SAE 0.13} {SAE 0.13}}]
-    lappend list [list p 1.0 1 [list VDD $n(OB)] [list [list $n(OUT) 0.13]]]
-    lappend list [list p 1.2 1 [list VDD - $n(QB)] [list [list $n(OB) 0.13] [list $n(QA) 0.13]]]
-    if {$side eq "X"} {
-        lappend list [list p 3.0 1 {VDD VDD} {{OMB 0.13}}]
-        lappend list [list space p 3.0 1 {QP Q} {{QBI 0.13}}]
-        lappend list [list space p 0.3 1 {VDD TSB} {{TS 0.13}}]
-    } else {
-        lappend list [list p 3.0 1 {VDD QP} {{OPB 0.13}}]
-        lappend list [list p 3.0 1 {QP Q} {{QBI 0.13}}]
-        lappend list [list p 0.3 1 {VDD TSB} {{TS 0.13}}]
-    }
-    lappend list {tie n}
-    lappend list {well p}
-    lappend list {tie p}
-    lappend list [list n 0.4 1 [list VSS $n(OB)] [list [list $n(OUT) 0.13]]]
-    lappend list [list n 0.6 1 [list VSS $n(QB)] [list [list $n(OB) 0.13]]]
-    lappend list [list n 0.3 1 [list $n(QB) VSS] [list [list $n(QA) 0.13]]]
-    if {$side eq "X"} {
-        lappend list [list n 1.0 1 {VSS VSS} {{OMB 0.13}}]
-        lappend list [list space n 1.0 1 {VSS Q} {{QBI 0.13}}]
-        lappend list [list space n 0.3 1 {VSS TSB} {{TS 0.13}}]
-    } else {
-        lappend list [list n 1.0 1 {VSS Q} {{OPB 0.13}}]
-        lappend list [list n 1.0 1 {VSS Q} {{QBI 0.13}}]
-        lappend list [list n 0.3 1 {VSS TSB} {{TS 0.13}}]
-    }
-
-    # fixed load and trim decoders
-    lappend list [list n 3.0 1 {VSS VSS VSS} [list [list $s 1.0] [list $s 1.0]]]
-    lappend list [list n 0.3 1 [list ${en}0 - VSS - ${en}1] [list [list $ts 0.13] {TM0 0.13} {TM1 0.13} [list $ts 0.13]]]
-    lappend list [list n 0.3 1 [list ${en}2 - VSS - ${en}3] [list [list $ts 0.13] {TM2 0.13} {TM3 0.13} [list $ts 0.13]]]
-    lappend list [list n 0.3 1 [list ${en}H - VSS] [list [list $ts 0.13] {TH 0.13}]]
-    lappend list {tie p}
-    lappend list {well n}
-    lappend list {tie n}
-    lappend list [list p 0.3 1 [list VDD ${en}0 VDD ${en}1 VDD ${en}2 VDD ${en}3 VDD ${en}H VDD] \
-        [list [list $ts 0.13] {TM0 0.13} {TM1 0.13} [list $ts 0.13] [list $ts 0.13] {TM2 0.13} {TM3 0.13} [list $ts 0.13] [list $ts 0.13] {TH 0.13}]]
-
-    # trim switches, one diffusion for each unit
-    foreach {bit islands} {0 1 1 2 2 4 3 4 3 4 H 1} {
-        lappend list [list p 0.15 $islands [list $cap$bit $s] [list [list $en$bit 0.13]]]
-    }
-    lappend list [list p 0.15 1 [list $n(OFF) $s] [list [list $n(OFFGATE) 0.13]]]
-    lappend list {tie n}
-    lappend list {well p}
-    lappend list {tie p}
-
-    # trim capacitors
-    lappend list [list n 0.15 1 {VSS VSS VSS} [list [list $n(OFF) 0.13] [list ${cap}0 0.13]]]
-    lappend list [list n 0.15 2 {VSS VSS} [list [list ${cap}1 0.13]]]
-    lappend list [list n 0.15 4 {VSS VSS VSS VSS} [list [list ${cap}2 0.13] [list ${cap}3 0.13] [list ${cap}3 0.13]]]
-    lappend list {tie p}
-    return $list
+proc jog {x1 x2 y} {
+    set a [expr {min($x1, $x2) - 0.145}]
+    set b [expr {max($x1, $x2) + 0.145}]
+    if {$b - $a < 0.72} { set b [expr {$a + 0.72}] }
+    rect m3 $a [expr {$y - 0.1}] $b [expr {$y + 0.1}]
 }
-
-# Input pair, tail and dummies: one stack across the centre line
-set core {n 1.5 1 {VSS TAIL TAIL X TAIL Y TAIL Y TAIL X TAIL TAIL VSS}
-    {{SAE 0.13} {TAIL 0.75} {INP 0.75} {INP 0.75} {INN 0.75} {INN 0.75}
-     {INN 0.75} {INN 0.75} {INP 0.75} {INP 0.75} {TAIL 0.75} {SAE 0.13}}}
 
 # Region lengths: end and inner diffusions, wider where a narrow finger needs a dogbone
 proc lengths {width} {
@@ -142,15 +171,11 @@ proc stack_height {item} {
     return $height
 }
 
-# Connection points collected while drawing
-set points {}
-set gate_groups {}
-set rails {}
-set wells {}
-
-# Draw one stack with its bottom at y0; regions and gates run upward
+# Draw one stack with its bottom at y0; regions and gates run upward.
+# Records region points and gate groups for the router.
 proc draw_stack {item y0} {
-    global x_diff x_end pad_x points gate_groups
+    global x_diff x_end pad_x
+    upvar #0 points points groups groups
     lassign $item kind width islands regions gates
     lassign [lengths $width] end inner
     set dogbone [expr {$width < 0.30}]
@@ -180,17 +205,14 @@ proc draw_stack {item y0} {
     for {set k 0} {$k < $islands} {incr k} {
         set left [expr {$x_diff + $k * ($wide + 0.21)}]
         set centre [expr {$left + $wide / 2.0}]
-        set narrow_left [expr {$centre - $width / 2.0}]
-        set narrow_right [expr {$centre + $width / 2.0}]
-        set right $narrow_right
-        rect $diff $narrow_left $y0 $narrow_right $top
+        set right [expr {$centre + $width / 2.0}]
+        rect $diff [expr {$centre - $width / 2.0}] $y0 $right $top
+        if {!$dogbone} continue
         for {set i 0} {$i < $count} {incr i} {
             lassign [lindex $spans $i] ya yb
-            if {$dogbone} {
-                set wa [expr {$i == 0 ? $ya : $ya + 0.07}]
-                set wb [expr {$i == $count - 1 ? $yb : $yb - 0.07}]
-                rect $diff $left $wa [expr {$left + $wide}] $wb
-            }
+            set wa [expr {$i == 0 ? $ya : $ya + 0.07}]
+            set wb [expr {$i == $count - 1 ? $yb : $yb - 0.07}]
+            rect $diff $left $wa [expr {$left + $wide}] $wb
         }
     }
 
@@ -204,9 +226,9 @@ proc draw_stack {item y0} {
         rect m1 $pad_x [expr {$centre - 0.15}] [expr {$pad_x + 0.30}] [expr {$centre + 0.15}]
         set net [lindex $gates $i 0]
         if {$i > 0 && [lindex $gates [expr {$i - 1}] 0] eq $net} {
-            lset gate_groups end 1 [concat [lindex $gate_groups end 1] $centre]
+            lset groups end 1 [concat [lindex $groups end 1] $centre]
         } else {
-            lappend gate_groups [list $net [list $centre]]
+            lappend groups [list $net [list $centre]]
         }
     }
 
@@ -234,55 +256,47 @@ proc draw_stack {item y0} {
 
 # Substrate or well tie row across the whole tile
 proc draw_tie {kind y0} {
-    global pitch rails
+    global pitch
+    upvar #0 rails rails
     set diff [expr {$kind eq "n" ? "nsd" : "psd"}]
     set contact [expr {$kind eq "n" ? "nsc" : "psc"}]
-    set net [expr {$kind eq "n" ? "VDD" : "VSS"}]
     set cy [expr {$y0 + 0.15}]
     rect $diff 0.30 $y0 [expr {$pitch - 0.30}] [expr {$y0 + 0.30}]
     rect $contact 0.37 [expr {$cy - 0.08}] [expr {$pitch - 0.37}] [expr {$cy + 0.08}]
     rect m1 0 [expr {$cy - 0.15}] $pitch [expr {$cy + 0.15}]
-    lappend rails [list $net $cy]
+    lappend rails [list [expr {$kind eq "n" ? "VDD" : "VSS"}] $cy]
+    lappend ::rail_lines [list [expr {$kind eq "n" ? "VDD" : "VSS"}] [expr {$::flip ? -$cy : $cy}]]
     return [expr {$y0 + 0.30}]
 }
 
-# Place a list of items from y0 in direction dir (1 up, -1 down)
-proc place {items y0 dir} {
-    global stack_gap well_gap wells
+# Place items downward from y0, each one's first region nearest y0; returns the far edge
+proc place {items y0} {
+    global stack_gap well_gap pitch
     set y $y0
     set well p
     set well_start $y0
     foreach item $items {
         set kind [lindex $item 0]
         if {$kind eq "well"} {
-            set new [lindex $item 1]
-            if {$well eq "n"} { lappend wells [list $well_start [expr {$y + $dir * 0.40}]] }
-            set y [expr {$y + $dir * $well_gap}]
-            if {$new eq "n"} { set well_start [expr {$y - $dir * 0.40}] }
-            set well $new
+            if {$well eq "n"} { rect nwell 0 [expr {$y - 0.40}] $pitch $well_start }
+            set y [expr {$y - $well_gap}]
+            set well_start [expr {$y + 0.40}]
+            set well [lindex $item 1]
             continue
         }
-        if {$kind eq "tie"} {
-            set height 0.30
-        } elseif {$kind eq "space"} {
-            set height [stack_height [lrange $item 1 end]]
-        } else {
-            set height [stack_height $item]
-        }
-        set bottom [expr {$dir > 0 ? $y : $y - $height}]
+        set height [expr {$kind eq "tie" ? 0.30 : [stack_height $item]}]
+        set bottom [expr {$y - $height}]
         if {$kind eq "tie"} {
             draw_tie [lindex $item 1] $bottom
-        } elseif {$kind ne "space"} {
-            if {$dir < 0} {
-                lassign $item k w i regions gates
-                set item [list $k $w $i [lreverse $regions] [lreverse $gates]]
-            }
-            draw_stack $item $bottom
+        } else {
+            lassign $item k w i regions gates
+            draw_stack [list $k $w $i [lreverse $regions] [lreverse $gates]] $bottom
         }
-        set y [expr {$y + $dir * ($height + $stack_gap)}]
+        set y [expr {$bottom - $stack_gap}]
     }
-    if {$well eq "n"} { lappend wells [list $well_start [expr {$y + $dir * 0.40}]] }
-    return [expr {$y - $dir * $stack_gap}]
+    set edge [expr {$y + $stack_gap}]
+    if {$well eq "n"} { rect nwell 0 [expr {$edge - 0.40}] $pitch $well_start }
+    return $edge
 }
 
 # Interval of a net's points on one vertical track, at least 0.72 um long
@@ -297,52 +311,59 @@ proc span {lo hi} {
     return [list $lo $hi]
 }
 
-# Give each interval the first track that is free over it
-proc assign {intervals tracks what} {
-    set free {}
-    foreach track $tracks { lappend free -1e9 }
+# Give each interval the first track that is free over it; fixed gives some keys their track
+proc assign {intervals tracks what {fixed {}}} {
+    set busy {}
+    foreach track $tracks { lappend busy {} }
     set result {}
-    foreach interval [lsort -real -index 1 $intervals] {
+    set pinned {}
+    set loose {}
+    foreach interval $intervals {
+        if {[dict exists $fixed [lindex $interval 0]]} { lappend pinned $interval } else { lappend loose $interval }
+    }
+    foreach interval [concat $pinned [lsort -real -index 1 $loose]] {
         lassign $interval key lo hi
+        set choices [expr {[dict exists $fixed $key] ? [list [lsearch -real $tracks [dict get $fixed $key]]] : [lsearch -all $tracks *]}]
         set chosen -1
-        for {set t 0} {$t < [llength $tracks]} {incr t} {
-            if {[lindex $free $t] + 0.21 <= $lo + 1e-6} { set chosen $t; break }
+        foreach t $choices {
+            if {$t < 0} continue
+            set clear 1
+            foreach used [lindex $busy $t] {
+                lassign $used a b
+                if {$lo < $b + 0.21 && $a < $hi + 0.21} { set clear 0; break }
+            }
+            if {$clear} { set chosen $t; break }
         }
         if {$chosen < 0} { error "no free $what track for $key at [format %.2f $lo] um" }
-        lset free $chosen $hi
+        lset busy $chosen [concat [lindex $busy $chosen] [list [list $lo $hi]]]
         lappend result [list $key [lindex $tracks $chosen] $lo $hi]
     }
     return $result
 }
 
-proc draw_tile {} {
-    global core lanes pad_x x_end pitch m2_tracks m4_tracks points gate_groups rails wells row_nets power_nets
-
-    # stacks: core, then the X half downward and the Y half upward
-    set core_height [stack_height $core]
-    set core_bottom [expr {-$core_height / 2.0}]
-    draw_stack $core $core_bottom
-    set bottom [place [half X] [expr {$core_bottom - 0.30}] -1]
-    set top [place [half Y] [expr {-$core_bottom + 0.30}] 1]
-    foreach well $wells {
-        lassign $well a b
-        rect nwell 0 [expr {min($a, $b)}] $pitch [expr {max($a, $b)}]
-    }
+# Route the points, groups and rails gathered by place. Points at exits
+# stretch tracks to the section's edges; fixed pins keys to tracks.
+# Returns {net layer x lo hi} for every track and lane.
+proc route {exits fixed {late {}}} {
+    global lanes pad_x pitch m2_tracks m4_tracks row_nets power_nets
+    upvar #0 points points groups groups rails rails
+    set drawn {}
 
     # gate lanes: each group gets a Metal2 lane, then a Metal3 jog at its first gate
     set lane_spans {}
     set index 0
-    foreach group $gate_groups {
-        lassign $group net ys
-        set ys [lsort -real $ys]
+    foreach group $groups {
+        set ys [lsort -real [lindex $group 1]]
         lappend lane_spans [concat $index [span [lindex $ys 0] [lindex $ys end]]]
         incr index
     }
     set jogs {}
+    set gate_points {}
     foreach entry [assign $lane_spans [lreverse $lanes] lane] {
         lassign $entry index x lo hi
-        lassign [lindex $gate_groups $index] net ys
+        lassign [lindex $groups $index] net ys
         rect m2 [expr {$x - 0.1}] $lo [expr {$x + 0.1}] $hi
+        lappend drawn [list $net m2 $x $lo $hi]
         foreach y $ys {
             via via1 $x $y
             if {abs($x - ($pad_x + 0.15)) > 1e-6} {
@@ -350,25 +371,25 @@ proc draw_tile {} {
             }
         }
         set y [lindex [lsort -real $ys] 0]
-        lappend ::lane_of [list $net m2 $x $lo $hi]
         if {$net in $row_nets} {
             via via2 $x $y
             rect m3 0 [expr {$y - 0.1}] $pitch [expr {$y + 0.1}]
-            lappend ::row_lines [list $net $y]
+            lappend ::row_lines [list $net [expr {$::flip ? -$y : $y}]]
         } else {
             lappend jogs [list $net $x $y]
-            lappend points [list $net $y gate]
+            lappend gate_points [list $net $y gate]
         }
     }
 
-    # collect every net's points; power points go to their nearest rail
+    # every net's points; power points go to their nearest rail
+    set all [concat $points $gate_points $exits $late]
     array set region_nets {}
-    foreach point $points {
+    foreach point $all {
         lassign $point net y how
-        if {$how eq "region"} { set region_nets($net) 1 }
+        if {$how in {region edge2} || [string match rail:* $how]} { set region_nets($net) 1 }
     }
     array set keys {}
-    foreach point $points {
+    foreach point $all {
         lassign $point net y how
         set key $net
         if {$net in $power_nets} {
@@ -379,66 +400,201 @@ proc draw_tile {} {
                 if {$best eq "" || abs($rail_y - $y) < abs($best - $y)} { set best $rail_y }
             }
             set key [list $net $best]
-            lappend keys($key) $best
+            lappend keys($key) [list $best rail]
         }
-        lappend keys($key) $y
+        lappend keys($key) [list $y $how]
     }
 
     # tracks: Metal2 for nets with sources or drains, Metal4 for gate-only nets
     set m2_spans {}
     set m4_spans {}
     foreach key [array names keys] {
-        set ys [lsort -real -unique $keys($key)]
+        set ys [lsort -real -unique [lmap point $keys($key) {lindex $point 0}]]
         if {[llength $ys] < 2} continue
-        set net [lindex $key 0]
         set interval [concat [list $key] [span [lindex $ys 0] [lindex $ys end]]]
-        if {[info exists region_nets($net)]} {
+        if {[info exists region_nets([lindex $key 0])]} {
             lappend m2_spans $interval
         } else {
             lappend m4_spans $interval
         }
     }
-    set ::track_of {}
     foreach {layer spans tracks} [list m2 $m2_spans $m2_tracks m4 $m4_spans $m4_tracks] {
-        foreach entry [assign $spans $tracks $layer] {
+        foreach entry [assign $spans $tracks $layer $fixed] {
             lassign $entry key x lo hi
+            set net [lindex $key 0]
             rect $layer [expr {$x - 0.1}] $lo [expr {$x + 0.1}] $hi
-            set ys [lsort -real -unique $keys($key)]
-            lappend ::track_of [list [lindex $key 0] $layer $x $lo $hi]
-            foreach point $points {
-                lassign $point net y how
-                if {$how ne "region" || $y < $lo || $y > $hi} continue
-                if {[lindex $key 0] ne $net} continue
-                if {[llength $key] > 1 && [lsearch -real $ys $y] < 0} continue
-                via via1 $x $y
+            lappend drawn [list $net $layer $x $lo $hi]
+            foreach point $keys($key) {
+                lassign $point y how
+                if {$how eq "region" || $how eq "rail" || $how eq "rail:$::offgate_net"} { via via1 $x $y }
             }
-            foreach rail $rails {
-                lassign $rail rail_net rail_y
-                if {[llength $key] > 1 && $rail_net eq [lindex $key 0] && abs($rail_y - [lindex $key 1]) < 1e-6} {
-                    via via1 $x $rail_y
-                }
-            }
-            foreach jog $jogs {
-                lassign $jog net lane_x y
-                if {$net ne [lindex $key 0] || $y < $lo || $y > $hi} continue
-                if {[llength $key] > 1 && [lsearch -real $ys $y] < 0} continue
-                set x1 [expr {min($lane_x, $x) - 0.145}]
-                set x2 [expr {max($lane_x, $x) + 0.145}]
-                if {$x2 - $x1 < 0.72} { set x2 [expr {$x1 + 0.72}] }
-                rect m3 $x1 [expr {$y - 0.1}] $x2 [expr {$y + 0.1}]
+            foreach j $jogs {
+                lassign $j jog_net lane_x y
+                if {$jog_net ne $net || [lsearch -real -index 0 $keys($key) $y] < 0} continue
+                jog $lane_x $x $y
                 via via2 $lane_x $y
                 via [expr {$layer eq "m2" ? "via2" : "via3"}] $x $y
             }
         }
     }
-    return [list $bottom $top]
+    return $drawn
+}
+
+# Draw one half below the centre line, mirrored above it when flip is set
+proc draw_half {side} {
+    global band outer_exits pairs through
+    set ::flip [expr {$side eq "Y"}]
+    set ::points {}
+    set ::groups {}
+    set ::rails {}
+    set edge [place [half] [expr {-$band}]]
+
+    # exits: nets that leave at the centre line or at the outer edge
+    set exits {}
+    foreach pair $pairs {
+        foreach net [lrange $pair 0 1] { lappend exits [list $net [expr {-$band}] [expr {[lindex $pair 2] eq "m2" ? "edge2" : "exit"}]] }
+    }
+    foreach net $through { lappend exits [list $net [expr {-$band}] exit] }
+    foreach net $outer_exits { lappend exits [list $net $edge exit] }
+
+    # the offset switch's gate reaches both rails beside it, and only its own side's is tied
+    set ::offgate_net [set ::side_${side}(OFFGATE)]
+    set late {}
+    foreach group $::groups {
+        if {[lindex $group 0] ne "OFFGATE"} continue
+        set y [lindex $group 1 0]
+        foreach net {VDD VSS} {
+            set best {}
+            foreach rail $::rails {
+                lassign $rail rail_net rail_y
+                if {$rail_net eq $net && ($best eq "" || abs($rail_y - $y) < abs($best - $y))} { set best $rail_y }
+            }
+            lappend late [list OFFGATE $best rail:$net]
+        }
+    }
+    set tracks [route $exits {} $late]
+    set ::flip 0
+    return [list $edge $tracks]
+}
+
+# Track of net that reaches y, from a list that route returned
+proc track_at {tracks net y} {
+    foreach track $tracks {
+        lassign $track name layer x lo hi
+        if {$name eq $net && $lo <= $y + 1e-6 && $y <= $hi + 1e-6} { return [list $layer $x] }
+    }
+    error "no track of $net reaches [format %.2f $y] um"
+}
+
+proc segment {layer x y1 y2} {
+    rect $layer [expr {$x - 0.1}] [expr {min($y1, $y2) - 0.145}] [expr {$x + 0.1}] [expr {max($y1, $y2) + 0.145}]
+}
+
+proc crossing_via {layer x y} {
+    via [expr {$layer eq "m2" ? "via2" : "via3"}] $x $y
+}
+
+proc draw_tile {} {
+    global band pairs through m2_tracks m4_tracks ts_x row_pitch y_end x_end_list stack_gap outer_exits
+    set ::row_lines {}
+    set ::ports {}
+    lassign [draw_half X] edge tracks
+    draw_half Y
+
+    # band at the centre line: pairs cross over through a spare track, the rest run straight
+    set used {}
+    foreach net [concat [join [lmap pair $pairs {lrange $pair 0 1}]] $through] {
+        lappend used [lindex [track_at $tracks $net [expr {-$band}]] 1]
+    }
+    set row 0
+    foreach pair $pairs {
+        lassign $pair a b layer
+        set p [lindex [track_at $tracks $a [expr {-$band}]] 1]
+        set q [lindex [track_at $tracks $b [expr {-$band}]] 1]
+        foreach r [expr {$layer eq "m2" ? $m2_tracks : $m4_tracks}] {
+            if {[lsearch -real $used $r] < 0} break
+        }
+        set y1 [expr {-$band + 0.45 + $row * $row_pitch}]
+        set y2 [expr {$y1 + $row_pitch}]
+        set y3 [expr {$y2 + $row_pitch}]
+        incr row 3
+        segment $layer $p [expr {-$band}] $y1
+        jog $p $r $y1
+        crossing_via $layer $p $y1
+        crossing_via $layer $r $y1
+        segment $layer $r $y1 $y3
+        jog $r $q $y3
+        crossing_via $layer $r $y3
+        crossing_via $layer $q $y3
+        segment $layer $q $y3 $band
+        segment $layer $q [expr {-$band}] $y2
+        jog $q $p $y2
+        crossing_via $layer $q $y2
+        crossing_via $layer $p $y2
+        segment $layer $p $y2 $band
+    }
+    foreach net $through {
+        lassign [track_at $tracks $net [expr {-$band}]] layer x
+        segment $layer $x [expr {-$band}] $band
+    }
+
+    # ports of the tile on its own metal
+    foreach {net name} {IN_S INP IN_O INN TM0 TM0 TM1 TM1 TM2 TM2 TM3 TM3} {
+        lassign [track_at $tracks $net [expr {-$band}]] layer x
+        lappend ::ports [list $name $layer $x [expr {-$band - 0.5}]]
+    }
+    lappend ::ports [list TS m4 $ts_x 0]
+    foreach net $outer_exits {
+        set exit($net) [lindex [track_at $tracks $net $edge] 1]
+    }
+
+    # beyond the X end: the Q driver slot tied to the rails, the sign line handed to its own track
+    set ::points {}
+    set ::groups {}
+    set ::rails {}
+    set bottom [place $x_end_list [expr {$edge - $stack_gap}]]
+    foreach rail $::rails {
+        lassign $rail net y
+        set net [expr {$net eq "VDD" ? "QPD" : "QND"}]
+        segment m2 $exit($net) $edge $y
+        via via1 $exit($net) $y
+    }
+    set ts_y [lindex $::rails 0 1]
+    segment m4 $exit(SIGN) $edge $ts_y
+    jog $exit(SIGN) $ts_x $ts_y
+    via via3 $exit(SIGN) $ts_y
+    via via3 $ts_x $ts_y
+
+    # beyond the Y end: Q driver and sign inverter
+    set ::flip 1
+    set ::points {}
+    set ::groups {}
+    set ::rails {}
+    set top [place $y_end [expr {$edge - $stack_gap}]]
+    set tsb_y [lindex $::rails 1 1]
+    set exits [list [list QP $edge edge2] [list Q $edge edge2] [list QBI $edge edge2] [list TS $edge exit] [list TSB $tsb_y edge2]]
+    set fixed [dict create QP $exit(QPD) Q $exit(QND) QBI $exit(QA) TS $ts_x]
+    set saved $m4_tracks
+    set ::m4_tracks [concat $m4_tracks [list $ts_x]]
+    set end_tracks [route $exits $fixed]
+    set ::m4_tracks $saved
+    lassign [track_at $end_tracks TSB $tsb_y] layer tsb_x
+    segment m4 $exit(SIGN) $edge $tsb_y
+    jog $tsb_x $exit(SIGN) $tsb_y
+    via via2 $tsb_x $tsb_y
+    via via3 $exit(SIGN) $tsb_y
+    lassign [track_at $end_tracks Q $edge] layer q_x
+    set ::flip 0
+    lappend ::ports [list Q m2 $q_x [expr {-$edge}]]
+
+    # the sign line from the X end to the Y end
+    segment m4 $ts_x $ts_y [expr {-$edge}]
+    return [list $bottom [expr {-$top}]]
 }
 
 # Tile
-set row_lines {}
-set lane_of {}
+set rail_lines {}
 load sense_amp -force
-box 0 0 0 0
 set extent [draw_tile]
 puts "tile: $pitch um wide, [format %.2f [expr {[lindex $extent 1] - [lindex $extent 0]}]] um high"
 save sense_amp
@@ -460,7 +616,7 @@ proc port_label {name layer x y} {
 }
 
 # Straps that join the rails and row lines at the row's ends
-proc strap {net layer x lines line_layer via_layer reach} {
+proc strap {net x lines line_layer via_layer reach} {
     set ys {}
     foreach line $lines {
         lassign $line line_net y
@@ -474,25 +630,18 @@ proc strap {net layer x lines line_layer via_layer reach} {
     rect m2 [expr {$x - 0.15}] [expr {[lindex $ys 0] - 0.15}] [expr {$x + 0.15}] [expr {[lindex $ys end] + 0.15}]
     port_label $net m2 $x [expr {([lindex $ys 0] + [lindex $ys 1]) / 2.0}]
 }
-strap VSS m1 -0.6 $rails m1 via1 0.1
-strap VDD m1 -1.2 $rails m1 via1 0.1
-strap SAE m3 [expr {$width + 0.6}] $row_lines m3 via2 [expr {$width - 0.1}]
-strap TH m3 [expr {$width + 1.2}] $row_lines m3 via2 [expr {$width - 0.1}]
+strap VSS -0.6 $rail_lines m1 via1 0.1
+strap VDD -1.2 $rail_lines m1 via1 0.1
+strap SAE [expr {$width + 0.6}] $row_lines m3 via2 [expr {$width - 0.1}]
+strap TH [expr {$width + 1.2}] $row_lines m3 via2 [expr {$width - 0.1}]
 
-# Port labels of every tile on its own metal
-proc find_metal {net} {
-    foreach entry [concat $::track_of $::lane_of] {
-        lassign $entry name layer x lo hi
-        if {$name eq $net} { return [list $layer $x [expr {($lo + $hi) / 2.0}]] }
-    }
-    error "no metal for port $net"
-}
+# Port labels of every tile
 for {set k 0} {$k < $tiles} {incr k} {
-    set names [list INP INP$k INN INN$k Q Q$k TS TRIM[expr {5 * $k + 4}]]
-    for {set bit 0} {$bit < 4} {incr bit} { lappend names TM$bit TRIM[expr {5 * $k + $bit}] }
-    foreach {net name} $names {
-        lassign [find_metal $net] layer x y
-        port_label $name $layer [expr {$x + $k * $pitch}] $y
+    array set names [list INP INP$k INN INN$k Q Q$k TS TRIM[expr {5 * $k + 4}]]
+    for {set bit 0} {$bit < 4} {incr bit} { set names(TM$bit) TRIM[expr {5 * $k + $bit}] }
+    foreach port $ports {
+        lassign $port net layer x y
+        port_label $names($net) $layer [expr {$x + $k * $pitch}] $y
     }
 }
 

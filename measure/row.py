@@ -1,0 +1,79 @@
+"""Decisions of the sense row."""
+
+import os
+import sys
+from pathlib import Path
+
+DECISIONS = "row.txt"
+HEADER = ["amplifier", "decision", "expected", "q"]
+AMPLIFIERS = 8
+RAIL = 0.1
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read(path):
+    """Supply and decisions (amplifier, decision, expected Q, Q in V) from a decision file."""
+    try:
+        lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    if len(lines) < 2 or len(lines[0]) != 2 or lines[0][0] != "vdd":
+        raise MeasureError(f"{path} does not begin with the supply")
+    if lines[1] != HEADER:
+        raise MeasureError(f"{path} has no column header")
+    try:
+        vdd = float(lines[0][1])
+        rows = [(int(amp), int(decision), int(expected), float(q)) for amp, decision, expected, q in lines[2:]]
+    except ValueError:
+        raise MeasureError(f"{path} holds a line that is not four numbers") from None
+    if vdd <= 0:
+        raise MeasureError(f"{path} gives a supply of {vdd} V")
+    return vdd, rows
+
+
+def figures(vdd, rows):
+    """Wrong decisions, where a Q more than 10 % of the supply from its expected rail counts as wrong,
+    and the worst Q as a percentage of the way to its expected rail."""
+    seen = {}
+    for amp, decision, expected, q in rows:
+        if not 0 <= amp < AMPLIFIERS or expected not in (0, 1):
+            raise MeasureError(f"amplifier {amp} with expected Q {expected} is out of range")
+        if (amp, decision) in seen:
+            raise MeasureError(f"amplifier {amp} decision {decision} is listed twice")
+        seen[(amp, decision)] = (expected, q)
+    decisions = sorted({decision for _, decision in seen})
+    for amp in range(AMPLIFIERS):
+        for decision in decisions:
+            if (amp, decision) not in seen:
+                raise MeasureError(f"no decision {decision} of amplifier {amp}")
+    for amp in range(AMPLIFIERS):
+        if {seen[(amp, decision)][0] for decision in decisions} != {0, 1}:
+            raise MeasureError(f"amplifier {amp} is not asked for both signs")
+    wrong = 0
+    margin = None
+    for (amp, decision), (expected, q) in sorted(seen.items()):
+        level = q / vdd if expected else 1 - q / vdd
+        if level < 1 - RAIL:
+            wrong += 1
+        margin = level if margin is None else min(margin, level)
+    return {"row_errors": wrong, "row_decisions": len(seen), "row_q_worst_pct": margin * 100}
+
+
+def main(argv):
+    folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
+    print(f"reading {folder / DECISIONS}")
+    try:
+        results = figures(*read(folder / DECISIONS))
+    except MeasureError as error:
+        print(f"row: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
