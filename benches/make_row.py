@@ -8,9 +8,9 @@ SPLIT = 0.02       # V, forced on each amplifier's inputs
 SOURCE = "1k"      # input source resistance
 LOAD = "20f"       # on each Q
 
-# Two decisions: SAE high from 2 ns and from 7 ns, Q sampled just before it falls
-SAMPLES = ("3.9n", "8.9n")
-TURN = ("4.5n", "4.6n")
+# Two read cycles of 10 ns: SAE high for 3 ns from 2 ns into each, Q sampled just before it falls
+SAMPLES = ("4.9n", "14.9n")
+TURN = ("7n", "7.1n")
 
 
 def expected(amp, decision):
@@ -31,7 +31,7 @@ lines = ["Sense row decisions at code 0",
          "vbench vbench 0 {vdd}",
          "",
          "* SAE through a buffer: low to reset, high to decide, twice",
-         "vsae sae_src 0 pulse(0 {vdd} 2n 50p 50p 2n 5n)",
+         "vsae sae_src 0 pulse(0 {vdd} 2n 50p 50p 3n 10n)",
          f"rsae sae_src sae_in {SOURCE}",
          "xsae sae sae_in vbench 0 sg13g2_buf_8",
          "",
@@ -59,7 +59,7 @@ lines.append("+ " + " ".join(f"q{amp}" for amp in AMPS) + " vrow 0 sense_row")
 lines += [f"cq{amp} q{amp} 0 {LOAD}" for amp in AMPS]
 
 # Decisions, one line each for measure/row.py
-lines += ["", ".control", "tran 10p 9n 0 50p",
+lines += ["", ".control", "tran 10p 15n 0 50p",
           'echo "vdd $&vdd" > row.txt',
           'echo "amplifier decision expected q" >> row.txt']
 for decision, at in enumerate(SAMPLES):

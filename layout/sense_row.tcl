@@ -55,7 +55,8 @@ array set side_Y {S Y O X OUT OUTP OTHER OUTM OB OPB QA QBI QB QI SIGN TSB
     EN0 ENY_N0 EN1 ENY_N1 EN2 ENY_N2 EN3 ENY_N3 ENH ENY_NH
     CAP0 CY0 CAP1 CY1 CAP2 CY2 CAP3 CY3 CAPH CYH}
 
-# Pairs that change sides at the centre line, and nets that run straight across
+# Pairs that change sides at the centre line, and nets that run straight across.
+# Each pair's tracks stand two apart, and the one between carries the crossing.
 set pairs {{S O m2} {OUT OTHER m2} {QA QB m2} {IN_S IN_O m4}}
 set through {TAIL TM0 TM1 TM2 TM3}
 set outer_exits {QPD QND QA SIGN}
@@ -175,7 +176,7 @@ proc stack_height {item} {
 # Records region points and gate groups for the router.
 proc draw_stack {item y0} {
     global x_diff x_end pad_x
-    upvar #0 points points groups groups
+    upvar #0 points points groups groups strips strips
     lassign $item kind width islands regions gates
     lassign [lengths $width] end inner
     set dogbone [expr {$width < 0.30}]
@@ -248,7 +249,8 @@ proc draw_stack {item y0} {
             set left [expr {$x_diff + $k * ($wide + 0.21)}]
             rect $contact [expr {$left + 0.07}] [expr {$cy - 0.08}] [expr {$left + $wide - 0.07}] [expr {$cy + 0.08}]
         }
-        rect m1 $x_diff [expr {$cy - 0.11}] $x_end [expr {$cy + 0.11}]
+        set last [expr {$x_diff + ($islands - 1) * ($wide + 0.21) + $wide - 0.02}]
+        lappend strips [list $net $cy $last]
         lappend points [list $net $cy region]
     }
     return $top
@@ -437,6 +439,17 @@ proc route {exits fixed {late {}}} {
             }
         }
     }
+
+    # Metal1 strips of the sources and drains, each as far as its own track
+    foreach strip $::strips {
+        lassign $strip net y right
+        foreach track $drawn {
+            lassign $track name layer x lo hi
+            if {$name eq $net && $layer eq "m2" && $lo <= $y && $y <= $hi} { set right [expr {max($right, $x + 0.15)}] }
+        }
+        set right [expr {max($right, $::x_diff + 0.41)}]
+        rect m1 $::x_diff [expr {$y - 0.11}] $right [expr {$y + 0.11}]
+    }
     return $drawn
 }
 
@@ -447,6 +460,7 @@ proc draw_half {side} {
     set ::points {}
     set ::groups {}
     set ::rails {}
+    set ::strips {}
     set edge [place [half] [expr {-$band}]]
 
     # exits: nets that leave at the centre line or at the outer edge
@@ -472,7 +486,10 @@ proc draw_half {side} {
             lappend late [list OFFGATE $best rail:$net]
         }
     }
-    set tracks [route $exits {} $late]
+    set fixed {}
+    foreach net {S O OUT OTHER TAIL QB QA} index {0 2 3 5 6 7 9} { dict set fixed $net [lindex $::m2_tracks $index] }
+    foreach net {IN_S IN_O TM0 TM1 TM2 TM3} index {1 3 5 6 7 8} { dict set fixed $net [lindex $::m4_tracks $index] }
+    set tracks [route $exits $fixed $late]
     set ::flip 0
     return [list $edge $tracks]
 }
@@ -511,8 +528,9 @@ proc draw_tile {} {
         lassign $pair a b layer
         set p [lindex [track_at $tracks $a [expr {-$band}]] 1]
         set q [lindex [track_at $tracks $b [expr {-$band}]] 1]
-        foreach r [expr {$layer eq "m2" ? $m2_tracks : $m4_tracks}] {
-            if {[lsearch -real $used $r] < 0} break
+        set r [expr {($p + $q) / 2.0}]
+        if {abs(abs($p - $q) - 0.82) > 1e-6 || [lsearch -real $used $r] >= 0} {
+            error "the pair $a and $b needs one free track between its own at the centre line"
         }
         set y1 [expr {-$band + 0.45 + $row * $row_pitch}]
         set y2 [expr {$y1 + $row_pitch}]
@@ -552,6 +570,7 @@ proc draw_tile {} {
     set ::points {}
     set ::groups {}
     set ::rails {}
+    set ::strips {}
     set bottom [place $x_end_list [expr {$edge - $stack_gap}]]
     foreach rail $::rails {
         lassign $rail net y
@@ -570,6 +589,7 @@ proc draw_tile {} {
     set ::points {}
     set ::groups {}
     set ::rails {}
+    set ::strips {}
     set top [place $y_end [expr {$edge - $stack_gap}]]
     set tsb_y [lindex $::rails 1 1]
     set exits [list [list QP $edge edge2] [list Q $edge edge2] [list QBI $edge edge2] [list TS $edge exit] [list TSB $tsb_y edge2]]

@@ -1,0 +1,77 @@
+"""Sense-row decision figures on decision files of known answer."""
+
+import pathlib
+
+import pytest
+
+from measure import row
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+
+
+def measure(name):
+    print(f"measuring {name}")
+    return row.figures(*row.read(CASES / name))
+
+
+@pytest.mark.parametrize("case", ["row_slow_first.txt", "row_slow_last.txt"])
+def test_slow_decision_is_the_worst_in_either_place(case):
+    figures = measure(case)
+    print(f"  errors {figures['row_errors']}, worst {figures['row_q_worst_pct']:.3f} %")
+    assert figures["row_errors"] == 0
+    assert figures["row_decisions"] == 16
+    assert figures["row_q_worst_pct"] == pytest.approx(1.10 / 1.2 * 100, abs=1e-6)
+
+
+def test_flipped_and_undecided_decisions_count():
+    figures = measure("row_two_wrong.txt")
+    print(f"  errors {figures['row_errors']}, worst {figures['row_q_worst_pct']:.3f} %")
+    assert figures["row_errors"] == 2
+    assert figures["row_q_worst_pct"] == pytest.approx((1 - 1.198 / 1.2) * 100, abs=1e-6)
+
+
+def test_swapped_expectation_fails_every_decision(tmp_path):
+    print("swapping the expected Q of every decision")
+    lines = (CASES / "row_slow_first.txt").read_text().splitlines()
+    swapped = lines[:2]
+    for line in lines[2:]:
+        amp, decision, want, q = line.split()
+        swapped.append(f"{amp} {decision} {1 - int(want)} {q}")
+    (tmp_path / row.DECISIONS).write_text("\n".join(swapped) + "\n")
+    figures = row.figures(*row.read(tmp_path / row.DECISIONS))
+    assert figures["row_errors"] == 16
+
+
+def test_missing_decision_fails(tmp_path):
+    print("dropping the last decision")
+    lines = (CASES / "row_slow_first.txt").read_text().splitlines()
+    (tmp_path / row.DECISIONS).write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(row.MeasureError, match="no decision 1 of amplifier"):
+        row.figures(*row.read(tmp_path / row.DECISIONS))
+
+
+def test_one_sign_only_fails(tmp_path):
+    print("asking amplifier 2 for the same Q twice")
+    lines = (CASES / "row_slow_first.txt").read_text().splitlines()
+    lines = [line.replace("2 1 0 ", "2 1 1 ") for line in lines]
+    (tmp_path / row.DECISIONS).write_text("\n".join(lines) + "\n")
+    with pytest.raises(row.MeasureError, match="both signs"):
+        row.figures(*row.read(tmp_path / row.DECISIONS))
+
+
+def test_garbled_line_fails(tmp_path):
+    print("garbling one line")
+    lines = (CASES / "row_slow_first.txt").read_text().splitlines()
+    lines[5] = "3 0 1 nan-ish"
+    (tmp_path / row.DECISIONS).write_text("\n".join(lines) + "\n")
+    with pytest.raises(row.MeasureError, match="not four numbers"):
+        row.read(tmp_path / row.DECISIONS)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(row.MeasureError, match="cannot read"):
+        row.read(tmp_path / row.DECISIONS)
+
+
+def test_main_exits_non_zero_without_decisions(tmp_path):
+    assert row.main(["row", str(tmp_path)]) == 1
