@@ -11,7 +11,8 @@ BAND = 0.1
 # Storage nodes of the macro by kind, with the least count that the core holds
 STORAGE = {
     "bitcell": (re.compile(r"\.xcell_\d+_\d+\.(q|qb)$"), 512),
-    "sense latch": (re.compile(r"\.xamp\d+\.(qi|qbi)$"), 16),
+    # the drawn row's extracted netlist is flat: its nets read xamp3_qi
+    "sense latch": (re.compile(r"\.xamp\d+[._](qi|qbi)$"), 16),
     "register": (re.compile(r"\.xreg_\w+\.(s|sb)$"), 30),
 }
 

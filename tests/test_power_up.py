@@ -19,6 +19,12 @@ def test_metastable_latch_counts_both_nodes():
     assert names == ["xcore.xsense.xamp3.qbi", "xcore.xsense.xamp3.qi"]
 
 
+def test_extracted_row_latch_is_found_under_its_flat_name():
+    names = power_up.near_middle(power_up.initial_values(CASES / "extracted_metastable.txt"), 1.2)
+    print(names)
+    assert names == ["xcore.xsense.xamp3_qbi", "xcore.xsense.xamp3_qi"]
+
+
 def test_band_edge_and_supply():
     # At 1.2 V only 0.719 V lies within 0.6 V +- 0.12 V, at 1.0 V only 0.479 V within 0.5 V +- 0.1 V
     values = power_up.initial_values(CASES / "cell_at_edge.txt")

@@ -22,9 +22,13 @@ def nodes():
     yield "xcore.xcontrol.clkb", 0.0
 
 
-def write(name, changes=None, drop=None):
+def write(name, changes=None, drop=None, flat=False):
     values = dict(nodes())
     values.update(changes or {})
+    if flat:
+        # the extracted sense row names its inner nets xamp3_qi
+        values = {node.replace(".qi", "_qi").replace(".qbi", "_qbi") if ".xamp" in node else node: value
+                  for node, value in values.items()}
     if drop:
         values = {node: value for node, value in values.items() if drop not in node}
     names = list(values)
@@ -43,3 +47,4 @@ if __name__ == "__main__":
     write("one_metastable.txt", {"xcore.xsense.xamp3.qi": 0.55, "xcore.xsense.xamp3.qbi": 0.65})
     write("cell_at_edge.txt", {"xcore.xarray.xcell_7_9.q": 0.6 - 0.121, "xcore.xarray.xcell_7_9.qb": 0.6 + 0.119})
     write("no_sense_latch.txt", drop="xsense")
+    write("extracted_metastable.txt", {"xcore.xsense.xamp3.qi": 0.55, "xcore.xsense.xamp3.qbi": 0.65}, flat=True)
