@@ -11,6 +11,7 @@ LOAD = "20f"       # on each Q
 # Two read cycles of 10 ns: SAE high for 3 ns from 2 ns into each, Q sampled just before it falls
 SAMPLES = ("4.9n", "14.9n")
 TURN = ("7n", "7.1n")
+DELAY_FROM = "12n"
 
 
 def expected(amp, decision):
@@ -67,6 +68,12 @@ for decision, at in enumerate(SAMPLES):
         name = f"q{amp}_{decision}"
         lines.append(f"meas tran {name} find v(q{amp}) at={at}")
         lines.append(f'echo "{amp} {decision} {expected(amp, decision)} $&{name}" >> row.txt')
+
+# SAE to Q at mid-supply in the second cycle, where every Q turns over
+lines.append('echo "amplifier delay" > row_delay.txt')
+for amp in AMPS:
+    lines.append(f"meas tran d{amp} trig v(sae) val={{vdd/2}} rise=2 targ v(q{amp}) val={{vdd/2}} cross=1 td={DELAY_FROM}")
+    lines.append(f'echo "{amp} $&d{amp}" >> row_delay.txt')
 lines += ["rusage all", ".endc", "", ".end"]
 
 with open(sys.argv[1] if len(sys.argv) > 1 else "benches/row.sp", "w") as handle:

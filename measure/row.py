@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 DECISIONS = "row.txt"
+DELAYS = "row_delay.txt"
 HEADER = ["amplifier", "decision", "expected", "q"]
 AMPLIFIERS = 8
 RAIL = 0.1
@@ -62,16 +63,46 @@ def figures(vdd, rows):
     return {"row_errors": wrong, "row_decisions": len(seen), "row_q_worst_pct": margin * 100}
 
 
+def read_delays(path):
+    """SAE to Q delay of each amplifier in s, from a delay file."""
+    try:
+        lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    if not lines or lines[0] != ["amplifier", "delay"]:
+        raise MeasureError(f"{path} has no column header")
+    delays = {}
+    for words in lines[1:]:
+        try:
+            amp, delay = int(words[0]), float(words[1])
+        except (ValueError, IndexError):
+            raise MeasureError(f"{path} holds a line that is not two numbers: {' '.join(words)}") from None
+        if not 0 < delay < 1e-6:
+            raise MeasureError(f"amplifier {amp} has a delay of {delay} s")
+        delays[amp] = delay
+    missing = [amp for amp in range(AMPLIFIERS) if amp not in delays]
+    if missing:
+        raise MeasureError(f"no delay of amplifier {missing[0]}")
+    return delays
+
+
+def delay_figures(delays):
+    """Slowest SAE to Q delay in ns."""
+    return {"row_sae_to_q_ns": max(delays.values()) * 1e9}
+
+
 def main(argv):
     folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
     print(f"reading {folder / DECISIONS}")
     try:
         results = figures(*read(folder / DECISIONS))
+        print(f"reading {folder / DELAYS}")
+        results.update(delay_figures(read_delays(folder / DELAYS)))
     except MeasureError as error:
         print(f"row: {error}", file=sys.stderr)
         return 1
     for name, value in results.items():
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.2f}")
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.3f}")
     return 0
 
 

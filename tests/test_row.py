@@ -75,3 +75,28 @@ def test_missing_file_fails(tmp_path):
 
 def test_main_exits_non_zero_without_decisions(tmp_path):
     assert row.main(["row", str(tmp_path)]) == 1
+
+
+@pytest.mark.parametrize("case", ["row_delay_up.txt", "row_delay_down.txt"])
+def test_slowest_delay_in_either_order(case):
+    print(f"measuring {case}")
+    figures = row.delay_figures(row.read_delays(CASES / case))
+    print(f"  slowest {figures['row_sae_to_q_ns']:.3f} ns")
+    assert figures["row_sae_to_q_ns"] == pytest.approx(1.8, abs=1e-9)
+
+
+def test_missing_delay_fails(tmp_path):
+    print("dropping amplifier 7's delay")
+    lines = (CASES / "row_delay_up.txt").read_text().splitlines()
+    (tmp_path / row.DELAYS).write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(row.MeasureError, match="no delay of amplifier 7"):
+        row.read_delays(tmp_path / row.DELAYS)
+
+
+def test_failed_delay_measure_fails(tmp_path):
+    print("writing a delay that ngspice could not measure")
+    lines = (CASES / "row_delay_up.txt").read_text().splitlines()
+    lines[3] = "2 failed"
+    (tmp_path / row.DELAYS).write_text("\n".join(lines) + "\n")
+    with pytest.raises(row.MeasureError, match="not two numbers"):
+        row.read_delays(tmp_path / row.DELAYS)

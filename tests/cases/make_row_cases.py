@@ -38,3 +38,15 @@ write("row_slow_last.txt", slow[1:] + slow[:1])
 
 # one decision flipped and one left near mid-supply
 write("row_two_wrong.txt", decisions({(3, 0): HIGH, (6, 1): 0.5}))
+
+
+def write_delays(name, delays):
+    lines = ["amplifier delay"] + [f"{amp} {delay:.4e}" for amp, delay in delays]
+    (HERE / name).write_text("\n".join(lines) + "\n")
+    print(f"wrote {name}")
+
+
+# SAE to Q: 1.0 ns everywhere but 1.8 ns on amplifier 5, listed in both orders
+delays = [(amp, 1.8e-9 if amp == 5 else 1.0e-9) for amp in range(8)]
+write_delays("row_delay_up.txt", delays)
+write_delays("row_delay_down.txt", list(reversed(delays)))
