@@ -8,14 +8,15 @@ SPLIT = 0.02       # V, forced on each amplifier's inputs
 SOURCE = "1k"      # input source resistance
 LOAD = "20f"       # on each Q
 
-# Two read cycles of 10 ns: SAE high for 3 ns from 2 ns into each, Q sampled just before it falls
-SAMPLES = ("4.9n", "14.9n")
-TURN = ("7n", "7.1n")
-DELAY_FROM = "12n"
+# Read cycles of 10 ns, SAE high for 3 ns from 2 ns into each. The first read sets every
+# latch, because the extracted row carries no initial state; the next two are judged, Q
+# sampled just before SAE falls.
+SAMPLES = ("14.9n", "24.9n")
+TURNS = (("7n", "7.1n"), ("17n", "17.1n"))
 
 
 def expected(amp, decision):
-    """Q of amplifier amp in decision 0 or 1: even amplifiers see INP high first."""
+    """Q of amplifier amp in judged decision 0 or 1, or -1 for the first read: even amplifiers see INP high first."""
     return (amp + decision + 1) % 2
 
 
@@ -48,8 +49,11 @@ lines = ["Sense row decisions at code 0",
 # Input sources
 for amp in AMPS:
     for side, one in (("p", 1), ("n", 0)):
-        levels = ["{vdd}" if expected(amp, decision) == one else "{vdd-split}" for decision in (0, 1)]
-        lines.append(f"vin{side}{amp} in{side}{amp}_src 0 pwl(0 {levels[0]} {TURN[0]} {levels[0]} {TURN[1]} {levels[1]})")
+        levels = ["{vdd}" if expected(amp, decision) == one else "{vdd-split}" for decision in (-1, 0, 1)]
+        points = [f"0 {levels[0]}"]
+        for (start, end), before, after in zip(TURNS, levels, levels[1:]):
+            points.append(f"{start} {before} {end} {after}")
+        lines.append(f"vin{side}{amp} in{side}{amp}_src 0 pwl({' '.join(points)})")
         lines.append(f"rin{side}{amp} in{side}{amp}_src in{side}{amp} {SOURCE}")
 
 # Row and loads
@@ -60,7 +64,7 @@ lines.append("+ " + " ".join(f"q{amp}" for amp in AMPS) + " vrow 0 sense_row")
 lines += [f"cq{amp} q{amp} 0 {LOAD}" for amp in AMPS]
 
 # Decisions, one line each for measure/row.py
-lines += ["", ".control", "tran 10p 15n 0 50p",
+lines += ["", ".control", "tran 10p 25n 0 50p",
           'echo "vdd $&vdd" > row.txt',
           'echo "amplifier decision expected q" >> row.txt']
 for decision, at in enumerate(SAMPLES):
@@ -69,13 +73,11 @@ for decision, at in enumerate(SAMPLES):
         lines.append(f"meas tran {name} find v(q{amp}) at={at}")
         lines.append(f'echo "{amp} {decision} {expected(amp, decision)} $&{name}" >> row.txt')
 
-# SAE to Q at mid-supply in the second cycle, where every Q turns over
-lines.append('echo "amplifier delay" > row_delay.txt')
-for amp in AMPS:
-    lines.append(f"meas tran d{amp} trig v(sae) val={{vdd/2}} rise=2 targ v(q{amp}) val={{vdd/2}} cross=1 td={DELAY_FROM}")
-    lines.append(f'echo "{amp} $&d{amp}" >> row_delay.txt')
+# SAE and every Q for the delay, which measure/row.py reads
+lines += ["set wr_singlescale", "set wr_vecnames",
+          "wrdata row_wave.txt v(sae) " + " ".join(f"v(q{amp})" for amp in AMPS)]
 lines += ["rusage all", ".endc", "", ".end"]
 
 with open(sys.argv[1] if len(sys.argv) > 1 else "benches/row.sp", "w") as handle:
     handle.write("\n".join(lines) + "\n")
-print(f"wrote {len(AMPS) * len(SAMPLES)} decisions")
+print(f"wrote {len(AMPS) * len(SAMPLES)} judged decisions")

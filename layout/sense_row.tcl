@@ -47,11 +47,11 @@ set power_nets {VDD VSS}
 
 # Generic names of one half, for the X side and the Y side
 array set side_X {S X O Y OUT OUTM OTHER OUTP OB OMB QA QI QB QBI SIGN TS
-    IN_S INP IN_O INN OFF OFFX OFFGATE VSS QPD VDD QOUT VDD QGP VDD QND VSS QGN VSS
+    IN_S INP IN_O INN OFF OFFX OFFGATE VSS QPD VDD QND VSS
     EN0 ENX_N0 EN1 ENX_N1 EN2 ENX_N2 EN3 ENX_N3 ENH ENX_NH
     CAP0 CX0 CAP1 CX1 CAP2 CX2 CAP3 CX3 CAPH CXH}
 array set side_Y {S Y O X OUT OUTP OTHER OUTM OB OPB QA QBI QB QI SIGN TSB
-    IN_S INN IN_O INP OFF OFFY OFFGATE VDD QPD QP QOUT Q QGP QBI QND Q QGN QBI
+    IN_S INN IN_O INP OFF OFFY OFFGATE VDD QPD QP QND Q
     EN0 ENY_N0 EN1 ENY_N1 EN2 ENY_N2 EN3 ENY_N3 ENH ENY_NH
     CAP0 CY0 CAP1 CY1 CAP2 CY2 CAP3 CY3 CAPH CYH}
 
@@ -59,11 +59,7 @@ array set side_Y {S Y O X OUT OUTP OTHER OUTM OB OPB QA QBI QB QI SIGN TSB
 # Each pair's tracks stand two apart, and the one between carries the crossing.
 set pairs {{S O m2} {OUT OTHER m2} {QA QB m2} {IN_S IN_O m4}}
 set through {TAIL TM0 TM1 TM2 TM3}
-set outer_exits {SIGN}
-
-# Nets tied to a rail on one side only, and nets joined on the Y side only
-set side_ties {OFFGATE QPD QOUT QGP QND QGN}
-set y_links {{QOUT QND} {QGN QA} {QGP QA}}
+set outer_exits {QPD QND QA SIGN}
 
 # Stack list of one half, from the centre line outward. A stack is
 # {kind width islands regions gates}: regions name the source and drain nets
@@ -85,21 +81,20 @@ proc half {} {
     lappend list {n 0.4 1 {VSS OB} {{OUT 0.13}}}
     lappend list {tie p}
 
-    # cross-coupled PMOS, resets, buffer, latch half and Q driver. The X half
-    # holds the driver's dummy on OMB and, in the Y driver's place, a shorted dummy.
+    # cross-coupled PMOS, resets, buffer, latch half and Q driver slot
     lappend list {well n}
     lappend list {tie n}
     lappend list {p 1.0 1 {VDD OUT} {{OTHER 0.26}}}
     lappend list {p 0.5 1 {S VDD OUT} {{SAE 0.13} {SAE 0.13}}}
     lappend list {p 1.0 1 {VDD OB} {{OUT 0.13}}}
     lappend list {p 1.2 1 {VDD - QB} {{OB 0.13} {QA 0.13}}}
-    lappend list {p 3.0 1 {VDD QPD QOUT} {{OB 0.13} {QGP 0.13}}}
+    lappend list {p 3.0 1 {VDD QPD} {{OB 0.13}}}
     lappend list {tie n}
     lappend list {well p}
     lappend list {tie p}
     lappend list {n 0.6 1 {VSS QB} {{OB 0.13}}}
     lappend list {n 0.3 1 {QB VSS} {{QA 0.13}}}
-    lappend list {n 1.0 1 {VSS QND VSS} {{OB 0.13} {QGN 0.13}}}
+    lappend list {n 1.0 1 {VSS QND} {{OB 0.13}}}
 
     # trim decoders
     lappend list {n 0.3 1 {EN0 - VSS - EN1} {{SIGN 0.13} {TM0 0.13} {TM1 0.13} {SIGN 0.13}}}
@@ -128,23 +123,19 @@ proc half {} {
     return $list
 }
 
-# Beyond the Y end: the sign inverter
+# Beyond the Y end: the Q driver and the sign inverter
 set y_end {
     {well n} {tie n}
+    {p 3.0 1 {QP Q} {{QBI 0.13}}}
     {p 0.3 1 {VDD TSB} {{TS 0.13}}}
     {tie n} {well p} {tie p}
+    {n 1.0 1 {VSS Q} {{QBI 0.13}}}
     {n 0.3 1 {VSS TSB} {{TS 0.13}}}
     {tie p}
 }
 
-# Beyond the X end: a rail row where the sign line turns onto its own track
-set x_end_list {{tie p}}
-
-# Net of a generic name on the side being drawn
-proc actual {net} {
-    upvar #0 side_$::side map
-    return [expr {[info exists map($net)] ? $map($net) : $net}]
-}
+# Beyond the X end: the rails that tie the X half's Q driver slot
+set x_end_list {{well n} {tie n} {well p} {tie p}}
 
 # Drawing primitives; flip mirrors every shape about the centre line
 set flip 0
@@ -437,7 +428,7 @@ proc route {exits fixed {late {}}} {
             lappend drawn [list $net $layer $x $lo $hi]
             foreach point $keys($key) {
                 lassign $point y how
-                if {$how eq "region" || $how eq "rail" || $how eq "rail:[actual $net]"} { via via1 $x $y }
+                if {$how eq "region" || $how eq "rail" || $how eq "rail:$::offgate_net"} { via via1 $x $y }
             }
             foreach j $jogs {
                 lassign $j jog_net lane_x y
@@ -466,7 +457,6 @@ proc route {exits fixed {late {}}} {
 proc draw_half {side} {
     global band outer_exits pairs through
     set ::flip [expr {$side eq "Y"}]
-    set ::side $side
     set ::points {}
     set ::groups {}
     set ::rails {}
@@ -481,48 +471,25 @@ proc draw_half {side} {
     foreach net $through { lappend exits [list $net [expr {-$band}] exit] }
     foreach net $outer_exits { lappend exits [list $net $edge exit] }
 
-    # nets tied to a rail on one side reach the nearest such rail on both, with a via on that side only
+    # the offset switch's gate reaches both rails beside it, and only its own side's is tied
+    set ::offgate_net [set ::side_${side}(OFFGATE)]
     set late {}
-    foreach net $::side_ties {
-        set y [lindex [lsearch -inline -index 0 [concat $::points [lmap group $::groups {list [lindex $group 0] [lindex $group 1 0]}]] $net] 1]
-        foreach rail_net [lsort -unique [list $::side_X($net) $::side_Y($net)]] {
-            if {$rail_net ni $::power_nets} continue
+    foreach group $::groups {
+        if {[lindex $group 0] ne "OFFGATE"} continue
+        set y [lindex $group 1 0]
+        foreach net {VDD VSS} {
             set best {}
             foreach rail $::rails {
-                lassign $rail name rail_y
-                if {$name eq $rail_net && ($best eq "" || abs($rail_y - $y) < abs($best - $y))} { set best $rail_y }
+                lassign $rail rail_net rail_y
+                if {$rail_net eq $net && ($best eq "" || abs($rail_y - $y) < abs($best - $y))} { set best $rail_y }
             }
-            lappend late [list $net $best rail:$rail_net]
+            lappend late [list OFFGATE $best rail:$net]
         }
-    }
-
-    # nets joined on the Y side only meet on the rail rows nearest the Q driver, where no gate jog runs
-    set links {}
-    set near [lindex [lsearch -inline -index 0 $::points QOUT] 1]
-    set rows [lsort -real -index 1 [lmap rail $::rails {list [lindex $rail 1] [expr {abs([lindex $rail 1] - $near)}]}]]
-    foreach link $::y_links row $rows {
-        if {$link eq ""} break
-        lassign $link a b
-        set y [lindex $row 0]
-        lappend exits [list $a $y edge2] [list $b $y edge2]
-        lappend links [list $a $b $y]
     }
     set fixed {}
     foreach net {S O OUT OTHER TAIL QB QA} index {0 2 3 5 6 7 9} { dict set fixed $net [lindex $::m2_tracks $index] }
     foreach net {IN_S IN_O TM0 TM1 TM2 TM3} index {1 3 5 6 7 8} { dict set fixed $net [lindex $::m4_tracks $index] }
     set tracks [route $exits $fixed $late]
-    if {$side eq "Y"} {
-        foreach link $links {
-            lassign $link a b y
-            set xa [lindex [track_at $tracks $a $y] 1]
-            set xb [lindex [track_at $tracks $b $y] 1]
-            jog $xa $xb $y
-            via via2 $xa $y
-            via via2 $xb $y
-        }
-        lassign [track_at $tracks QND [lindex $links 0 2]] layer x
-        lappend ::ports [list Q m2 $x [expr {-[lindex $links 0 2]}]]
-    }
     set ::flip 0
     return [list $edge $tracks]
 }
@@ -599,19 +566,25 @@ proc draw_tile {} {
         set exit($net) [lindex [track_at $tracks $net $edge] 1]
     }
 
-    # beyond the X end: the sign line turns onto its own track
+    # beyond the X end: the Q driver slot tied to the rails, the sign line handed to its own track
     set ::points {}
     set ::groups {}
     set ::rails {}
     set ::strips {}
     set bottom [place $x_end_list [expr {$edge - $stack_gap}]]
+    foreach rail $::rails {
+        lassign $rail net y
+        set net [expr {$net eq "VDD" ? "QPD" : "QND"}]
+        segment m2 $exit($net) $edge $y
+        via via1 $exit($net) $y
+    }
     set ts_y [lindex $::rails 0 1]
     segment m4 $exit(SIGN) $edge $ts_y
     jog $exit(SIGN) $ts_x $ts_y
     via via3 $exit(SIGN) $ts_y
     via via3 $ts_x $ts_y
 
-    # beyond the Y end: the sign inverter
+    # beyond the Y end: Q driver and sign inverter
     set ::flip 1
     set ::points {}
     set ::groups {}
@@ -619,8 +592,8 @@ proc draw_tile {} {
     set ::strips {}
     set top [place $y_end [expr {$edge - $stack_gap}]]
     set tsb_y [lindex $::rails 1 1]
-    set exits [list [list TS $edge exit] [list TSB $tsb_y edge2]]
-    set fixed [dict create TS $ts_x]
+    set exits [list [list QP $edge edge2] [list Q $edge edge2] [list QBI $edge edge2] [list TS $edge exit] [list TSB $tsb_y edge2]]
+    set fixed [dict create QP $exit(QPD) Q $exit(QND) QBI $exit(QA) TS $ts_x]
     set saved $m4_tracks
     set ::m4_tracks [concat $m4_tracks [list $ts_x]]
     set end_tracks [route $exits $fixed]
@@ -630,7 +603,9 @@ proc draw_tile {} {
     jog $tsb_x $exit(SIGN) $tsb_y
     via via2 $tsb_x $tsb_y
     via via3 $exit(SIGN) $tsb_y
+    lassign [track_at $end_tracks Q $edge] layer q_x
     set ::flip 0
+    lappend ::ports [list Q m2 $q_x [expr {-$edge}]]
 
     # the sign line from the X end to the Y end
     segment m4 $ts_x $ts_y [expr {-$edge}]

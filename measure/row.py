@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 DECISIONS = "row.txt"
-DELAYS = "row_delay.txt"
+WAVES = "row_wave.txt"
 HEADER = ["amplifier", "decision", "expected", "q"]
 AMPLIFIERS = 8
 RAIL = 0.1
@@ -63,41 +63,68 @@ def figures(vdd, rows):
     return {"row_errors": wrong, "row_decisions": len(seen), "row_q_worst_pct": margin * 100}
 
 
-def read_delays(path):
-    """SAE to Q delay of each amplifier in s, from a delay file."""
+def read_waves(path):
+    """Time and named columns of a wrdata file written with wr_singlescale and wr_vecnames."""
     try:
-        lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+        lines = Path(path).read_text().splitlines()
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error.strerror}") from None
-    if not lines or lines[0] != ["amplifier", "delay"]:
-        raise MeasureError(f"{path} has no column header")
-    delays = {}
-    for words in lines[1:]:
-        try:
-            amp, delay = int(words[0]), float(words[1])
-        except (ValueError, IndexError):
-            raise MeasureError(f"{path} holds a line that is not two numbers: {' '.join(words)}") from None
-        if not 0 < delay < 1e-6:
-            raise MeasureError(f"amplifier {amp} has a delay of {delay} s")
-        delays[amp] = delay
-    missing = [amp for amp in range(AMPLIFIERS) if amp not in delays]
-    if missing:
-        raise MeasureError(f"no delay of amplifier {missing[0]}")
-    return delays
+    if not lines:
+        raise MeasureError(f"{path} is empty")
+    names = [name.lower() for name in lines[0].split()]
+    try:
+        rows = [[float(word) for word in line.split()] for line in lines[1:] if line.strip()]
+    except ValueError:
+        raise MeasureError(f"{path} holds a line that is not numbers") from None
+    if not rows or any(len(row) != len(names) for row in rows):
+        raise MeasureError(f"{path} has no rows as wide as its header")
+    columns = {name: [row[i] for row in rows] for i, name in enumerate(names)}
+    for name in ["time", "v(sae)"] + [f"v(q{amp})" for amp in range(AMPLIFIERS)]:
+        if name not in columns:
+            raise MeasureError(f"{path} has no column {name}")
+    return columns
 
 
-def delay_figures(delays):
-    """Slowest SAE to Q delay in ns."""
-    return {"row_sae_to_q_ns": max(delays.values()) * 1e9}
+def crossings(times, values, level):
+    """Times where values cross level, interpolated, with the direction (+1 rising, -1 falling)."""
+    found = []
+    for i in range(1, len(times)):
+        a, b = values[i - 1] - level, values[i] - level
+        if (a < 0 <= b) or (a >= 0 > b):
+            found.append((times[i - 1] + (times[i] - times[i - 1]) * a / (a - b), 1 if b >= 0 else -1))
+    return found
+
+
+def delay_figures(vdd, columns, judged=(1, 2)):
+    """Slowest SAE to Q delay in ns over the judged reads, counting every Q that turns over
+    while SAE is high; a Q that keeps its level there gives no delay."""
+    times = columns["time"]
+    edges = crossings(times, columns["v(sae)"], vdd / 2)
+    rises = [t for t, direction in edges if direction > 0]
+    falls = [t for t, direction in edges if direction < 0]
+    if len(rises) <= max(judged):
+        raise MeasureError(f"SAE rises {len(rises)} times, read {max(judged)} is judged")
+    delays = []
+    for read in judged:
+        start = rises[read]
+        stop = min([t for t in falls if t > start], default=times[-1])
+        for amp in range(AMPLIFIERS):
+            turns = [t for t, _ in crossings(times, columns[f"v(q{amp})"], vdd / 2) if start < t < stop]
+            if turns:
+                delays.append(turns[0] - start)
+    if not delays:
+        raise MeasureError("no Q turned over while SAE was high")
+    return {"row_sae_to_q_ns": max(delays) * 1e9, "row_q_turns": len(delays)}
 
 
 def main(argv):
     folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
     print(f"reading {folder / DECISIONS}")
     try:
-        results = figures(*read(folder / DECISIONS))
-        print(f"reading {folder / DELAYS}")
-        results.update(delay_figures(read_delays(folder / DELAYS)))
+        vdd, rows = read(folder / DECISIONS)
+        results = figures(vdd, rows)
+        print(f"reading {folder / WAVES}")
+        results.update(delay_figures(vdd, read_waves(folder / WAVES)))
     except MeasureError as error:
         print(f"row: {error}", file=sys.stderr)
         return 1

@@ -77,26 +77,34 @@ def test_main_exits_non_zero_without_decisions(tmp_path):
     assert row.main(["row", str(tmp_path)]) == 1
 
 
-@pytest.mark.parametrize("case", ["row_delay_up.txt", "row_delay_down.txt"])
-def test_slowest_delay_in_either_order(case):
+@pytest.mark.parametrize("case", ["row_wave.txt", "row_wave_reversed.txt"])
+def test_slowest_delay_in_either_column_order(case):
     print(f"measuring {case}")
-    figures = row.delay_figures(row.read_delays(CASES / case))
-    print(f"  slowest {figures['row_sae_to_q_ns']:.3f} ns")
-    assert figures["row_sae_to_q_ns"] == pytest.approx(1.8, abs=1e-9)
+    figures = row.delay_figures(1.2, row.read_waves(CASES / case))
+    print(f"  slowest {figures['row_sae_to_q_ns']:.3f} ns over {figures['row_q_turns']} turns")
+    assert figures["row_sae_to_q_ns"] == pytest.approx(1.75, abs=1e-3)
+    assert figures["row_q_turns"] == 15
 
 
-def test_missing_delay_fails(tmp_path):
-    print("dropping amplifier 7's delay")
-    lines = (CASES / "row_delay_up.txt").read_text().splitlines()
-    (tmp_path / row.DELAYS).write_text("\n".join(lines[:-1]) + "\n")
-    with pytest.raises(row.MeasureError, match="no delay of amplifier 7"):
-        row.read_delays(tmp_path / row.DELAYS)
+def test_too_few_sae_pulses_fail():
+    columns = row.read_waves(CASES / "row_wave.txt")
+    print("judging a fourth read that SAE never gives")
+    with pytest.raises(row.MeasureError, match="SAE rises 3 times"):
+        row.delay_figures(1.2, columns, judged=(1, 3))
 
 
-def test_failed_delay_measure_fails(tmp_path):
-    print("writing a delay that ngspice could not measure")
-    lines = (CASES / "row_delay_up.txt").read_text().splitlines()
-    lines[3] = "2 failed"
-    (tmp_path / row.DELAYS).write_text("\n".join(lines) + "\n")
-    with pytest.raises(row.MeasureError, match="not two numbers"):
-        row.read_delays(tmp_path / row.DELAYS)
+def test_missing_column_fails(tmp_path):
+    print("dropping Q7 from the header and rows")
+    lines = [" ".join(line.split()[:-1]) for line in (CASES / "row_wave.txt").read_text().splitlines()]
+    (tmp_path / row.WAVES).write_text("\n".join(lines) + "\n")
+    with pytest.raises(row.MeasureError, match="no column v\\(q7\\)"):
+        row.read_waves(tmp_path / row.WAVES)
+
+
+def test_garbled_waveform_fails(tmp_path):
+    print("garbling one row")
+    lines = (CASES / "row_wave.txt").read_text().splitlines()
+    lines[40] = lines[40].replace("e", "x", 1)
+    (tmp_path / row.WAVES).write_text("\n".join(lines) + "\n")
+    with pytest.raises(row.MeasureError, match="not numbers"):
+        row.read_waves(tmp_path / row.WAVES)

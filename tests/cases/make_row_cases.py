@@ -40,13 +40,30 @@ write("row_slow_last.txt", slow[1:] + slow[:1])
 write("row_two_wrong.txt", decisions({(3, 0): HIGH, (6, 1): 0.5}))
 
 
-def write_delays(name, delays):
-    lines = ["amplifier delay"] + [f"{amp} {delay:.4e}" for amp, delay in delays]
+def write_waves(name, slow, order=range(8)):
+    # SAE high from 2, 12 and 22 ns for 3 ns, crossing mid-supply at 2.025 ns and so on; every Q
+    # crosses 1.0 ns after SAE rises in the judged reads, amplifier slow's second one 1.75 ns
+    # after, and amplifier 6 keeps its level through read 1
+    times = [i * 0.05e-9 for i in range(501)]
+
+    def sae(t):
+        phase = (t % 10e-9) - 2e-9
+        return VDD if 0.025e-9 <= phase < 3e-9 else 0.0
+
+    def q(amp, t):
+        level = expected(amp, 1) if t >= 22e-9 + (1.8e-9 if amp == slow else 1.0e-9) else \
+            expected(amp, 0) if t >= 13e-9 else 1 - expected(amp, 0)
+        if amp == 6 and t < 23e-9:
+            level = expected(amp, 0)
+        return VDD * level
+
+    header = ["time", "v(sae)"] + [f"v(q{amp})" for amp in order]
+    lines = [" ".join(header)]
+    for t in times:
+        lines.append(" ".join(f"{value:.6e}" for value in [t, sae(t)] + [q(amp, t) for amp in order]))
     (HERE / name).write_text("\n".join(lines) + "\n")
     print(f"wrote {name}")
 
 
-# SAE to Q: 1.0 ns everywhere but 1.8 ns on amplifier 5, listed in both orders
-delays = [(amp, 1.8e-9 if amp == 5 else 1.0e-9) for amp in range(8)]
-write_delays("row_delay_up.txt", delays)
-write_delays("row_delay_down.txt", list(reversed(delays)))
+write_waves("row_wave.txt", slow=5)
+write_waves("row_wave_reversed.txt", slow=5, order=range(7, -1, -1))
