@@ -7,7 +7,7 @@ XSCHEM_NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
 .PHONY: all setup xschem netlists cosim layout test macro macro-mismatch crossings clean
 
-all: xschem netlists cosim
+all: xschem netlists cosim layout
 
 # Install the system and Python packages that the build and tests use.
 setup:
@@ -15,11 +15,13 @@ setup:
 	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make g++ patch > /dev/null
 	$(PYTHON) -m pip install -q -r requirements.txt
 
-# Run the measurement tests, then the whole sign-off.
+# Run the measurement tests, then the whole sign-off of every configuration.
 test: all
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/arnica.toml | tee build/signoff.log; \
+	signoff run signoff/sense_row.toml | tee build/signoff_sense_row.log; \
+	  signoff run signoff/arnica.toml | tee build/signoff.log; \
 	  times > build/signoff.cpu; echo "sign-off CPU time, user and system: $$(tail -1 build/signoff.cpu)"
+	@tail -1 build/signoff_sense_row.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || { echo "sense-row sign-off failed"; exit 1; }
 	@tail -1 build/signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || { echo "sign-off failed"; exit 1; }
 
 # Run the macro testbench at the typical corner.

@@ -556,6 +556,9 @@ proc draw_tile {} {
         segment $layer $x [expr {-$band}] $band
     }
 
+    # a substrate tie on the centre line keeps the core's N+ within reach of one
+    draw_tie p -0.15
+
     # ports of the tile on its own metal
     foreach {net name} {IN_S INP IN_O INN TM0 TM0 TM1 TM1 TM2 TM2 TM3 TM3} {
         lassign [track_at $tracks $net [expr {-$band}]] layer x

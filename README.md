@@ -19,7 +19,7 @@ The macro is designed at transistor level. Leaf cells are xschem schematics, the
 
 ## Results
 
-Every figure below is from the schematic (the sense row is not drawn yet) and comes from one run of `.ci/run` in a fresh clone of commit f4d5607 with an empty HOME, on 8 cores. The macro figures are the macro testbench's waveforms of that run. Its measurement then counted the first read after the warm reset as untoggled and so printed no access time, which was mended afterwards (`doc/failures/read-toggle-after-calibration.rst`), and the untoggled reads and access times below come from the mended measurement run again on the same waveforms. The sense-row figures are over all 20 runs (four mismatch samples of eight amplifiers at each corner). The run ended `SIGNOFF FAIL` on four rows: residual_offset and split_at_sae, which are now listed in `signoff/pending`, and access_time and read_toggle, which the mended measurement meets at every corner. Every other row was met or listed, and the planted trim fault was caught. A figure that misses its limit is listed in `signoff/pending` with its reason.
+Every figure below is from the schematic (the sense row was not drawn yet) and comes from one run of `.ci/run` in a fresh clone of commit f4d5607 with an empty HOME, on 8 cores. The macro figures are the macro testbench's waveforms of that run. Its measurement then counted the first read after the warm reset as untoggled and so printed no access time, which was mended afterwards (`doc/failures/read-toggle-after-calibration.rst`), and the untoggled reads and access times below come from the mended measurement run again on the same waveforms. The sense-row figures are over all 20 runs (four mismatch samples of eight amplifiers at each corner). The run ended `SIGNOFF FAIL` on four rows: residual_offset and split_at_sae, which are now listed in `signoff/pending`, and access_time and read_toggle, which the mended measurement meets at every corner. Every other row was met or listed, and the planted trim fault was caught. A figure that misses its limit is listed in `signoff/pending` with its reason.
 
 | Figure | tt | ss_hot | ff_hot | sf_cold | fs_hot | Limit |
 |---|---|---|---|---|---|---|
@@ -87,10 +87,11 @@ In a read the wordline ends just after sense enable, which comes about 60 ps aft
 |---|---|
 | cells/ | xschem leaf cells and their symbols |
 | netlist/ | core, column, decoder, control and sense row netlists, and the generated array |
+| layout/ | Magic script of the sense row and its picture script |
 | rtl/ | calibration controller and its d_cosim wrapper |
 | benches/ | ngspice testbenches |
 | measure/ | Python measurement of the testbenches' waveforms |
 | tests/ | pytest tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | sign-off configuration, the locked limits and the open items |
 | crossings/ | configuration of the corner crossings, run outside CI |
-| doc/ | design review, corner crossings and notes on design failures |
+| doc/ | design review, corner crossings, the sense-row layout and notes on design failures |
