@@ -1,23 +1,11 @@
 # Sense row layout
 
-# Every device stands as a column of horizontal gates in one stack: the
-# diffusion starts at x_diff, gate contacts sit on the pad column to its left,
-# and each source or drain carries a Metal1 strip to the right edge, where the
-# net's vertical Metal2 track picks it up. Gates reach their nets through short
-# Metal2 lanes and Metal3 jogs; nets with no source or drain run on Metal4.
-#
-# One half of the tile is drawn and routed with generic net names, once below
-# the centre line for the X side and once mirrored above it for the Y side, so
-# both sides carry the same wiring. The pairs that change sides cross over in
-# a band at the centre line; the Q driver and the sign inverter sit beyond the
-# Y end.
-
 set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 file mkdir $out_dir
 cd $out_dir
 file delete -force sense_amp.mag sense_row.mag sense_row.gds
 
-# Tile geometry in um
+# Tile geometry in um: pad column, diffusion and tracks
 set pitch 6.0
 set margin 0.105
 set lanes {0.205 0.615 1.025 1.435}
@@ -173,6 +161,8 @@ proc stack_height {item} {
 }
 
 # Draw one stack with its bottom at y0; regions and gates run upward.
+# The diffusion starts at x_diff, the gate contacts sit on the pad column to
+# its left, and each source or drain strip reaches right to its net's track.
 # Records region points and gate groups for the router.
 proc draw_stack {item y0} {
     global x_diff x_end pad_x
@@ -185,7 +175,7 @@ proc draw_stack {item y0} {
     set contact [expr {$kind eq "n" ? "ndc" : "pdc"}]
     set count [llength $regions]
 
-    # region and gate spans
+    # Lay out the region and gate spans
     set y $y0
     set spans {}
     set gate_spans {}
@@ -201,7 +191,7 @@ proc draw_stack {item y0} {
     }
     set top $y
 
-    # diffusion islands
+    # Draw the diffusion islands
     set right 0
     for {set k 0} {$k < $islands} {incr k} {
         set left [expr {$x_diff + $k * ($wide + 0.21)}]
@@ -217,7 +207,7 @@ proc draw_stack {item y0} {
         }
     }
 
-    # gates with their contact pads
+    # Draw the gates with their contact pads
     for {set i 0} {$i < $count - 1} {incr i} {
         lassign [lindex $gate_spans $i] ga gb
         set centre [expr {($ga + $gb) / 2.0}]
@@ -233,7 +223,7 @@ proc draw_stack {item y0} {
         }
     }
 
-    # source and drain contacts with their Metal1 strips
+    # Contact the sources and drains
     for {set i 0} {$i < $count} {incr i} {
         set net [lindex $regions $i]
         if {$net eq "-"} continue
@@ -351,7 +341,7 @@ proc route {exits fixed {late {}}} {
     upvar #0 points points groups groups rails rails
     set drawn {}
 
-    # gate lanes: each group gets a Metal2 lane, then a Metal3 jog at its first gate
+    # Give each gate group a Metal2 lane, then a Metal3 jog at its first gate
     set lane_spans {}
     set index 0
     foreach group $groups {
@@ -383,7 +373,7 @@ proc route {exits fixed {late {}}} {
         }
     }
 
-    # every net's points; power points go to their nearest rail
+    # Gather every net's points; power points go to their nearest rail
     set all [concat $points $gate_points $exits $late]
     array set region_nets {}
     foreach point $all {
@@ -407,7 +397,7 @@ proc route {exits fixed {late {}}} {
         lappend keys($key) [list $y $how]
     }
 
-    # tracks: Metal2 for nets with sources or drains, Metal4 for gate-only nets
+    # Draw the tracks: Metal2 for nets with sources or drains, Metal4 for gate-only nets
     set m2_spans {}
     set m4_spans {}
     foreach key [array names keys] {
@@ -453,7 +443,8 @@ proc route {exits fixed {late {}}} {
     return $drawn
 }
 
-# Draw one half below the centre line, mirrored above it when flip is set
+# Draw one half below the centre line with generic net names, and mirrored
+# above it for the Y side, so both sides carry the same devices and wiring
 proc draw_half {side} {
     global band outer_exits pairs through
     set ::flip [expr {$side eq "Y"}]
@@ -463,7 +454,7 @@ proc draw_half {side} {
     set ::strips {}
     set edge [place [half] [expr {-$band}]]
 
-    # exits: nets that leave at the centre line or at the outer edge
+    # Let nets leave at the centre line or at the outer edge
     set exits {}
     foreach pair $pairs {
         foreach net [lrange $pair 0 1] { lappend exits [list $net [expr {-$band}] [expr {[lindex $pair 2] eq "m2" ? "edge2" : "exit"}]] }
