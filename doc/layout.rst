@@ -114,7 +114,7 @@ Results
      - 0 of 16
      - 1.80 ns
 
-Each corner's simulation took 23 to 31 s, and the whole run 1 min 37 s of user CPU time.
+Each corner's simulation took 28 to 33 s, and the whole run 1 min 43 s of user CPU time, with other work sharing the machine.
 
 Known limits
 ------------
