@@ -5,9 +5,9 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 XSCHEM_NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all setup xschem netlists cosim test macro macro-mismatch crossings rules clean
+.PHONY: all setup xschem netlists cosim layout test macro macro-mismatch crossings rules clean
 
-all: xschem netlists cosim
+all: xschem netlists cosim layout
 
 # Install the system and Python packages that the build and tests use.
 setup:
@@ -15,11 +15,13 @@ setup:
 	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make g++ patch > /dev/null
 	$(PYTHON) -m pip install -q -r requirements.txt
 
-# Run the measurement tests, then the whole sign-off.
+# Run the measurement tests, then the whole sign-off of every configuration.
 test: all
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/arnica.toml | tee build/signoff.log; \
+	signoff run signoff/sense_row.toml | tee build/signoff_sense_row.log; \
+	  signoff run signoff/arnica.toml | tee build/signoff.log; \
 	  times > build/signoff.cpu; echo "sign-off CPU time, user and system: $$(tail -1 build/signoff.cpu)"
+	@tail -1 build/signoff_sense_row.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || { echo "sense-row sign-off failed"; exit 1; }
 	@tail -1 build/signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || { echo "sign-off failed"; exit 1; }
 
 # Run the macro testbench at the typical corner.
@@ -81,6 +83,20 @@ build/netlist/calibration_walk.spice: netlist/make_calibration.py
 build/netlist/sense_row.spice: build/xschem/sense_amp.spice netlist/sense_row.spice
 	@mkdir -p build/netlist
 	cat $^ > $@
+
+# Draw the sense row: the tile and its eight placements, as .mag and GDS.
+MAGIC_SETUP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/sense_row.gds
+
+build/layout/sense_row.gds: layout/sense_row.tcl
+	@mkdir -p build/layout
+	echo 'if {[catch {source layout/sense_row.tcl} message]} {puts "layout failed: $$message"; exit 1}; quit -noprompt' \
+	  > build/layout/run.tcl
+	magic -dnull -noconsole -rcfile $(MAGIC_SETUP) build/layout/run.tcl > build/layout/magic.log 2>&1 \
+	  || { tail -20 build/layout/magic.log; exit 1; }
+	@grep '^\(tile\|row\):' build/layout/magic.log
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
 # Macro testbench inputs, typed out from the schedule that the measurement reads.
 build/netlist/macro_stimulus.spice: benches/make_macro_stimulus.py measure/schedule.py

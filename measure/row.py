@@ -1,0 +1,137 @@
+"""Decisions of the sense row."""
+
+import os
+import sys
+from pathlib import Path
+
+DECISIONS = "row.txt"
+WAVES = "row_wave.txt"
+HEADER = ["amplifier", "decision", "expected", "q"]
+AMPLIFIERS = 8
+RAIL = 0.1
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read(path):
+    """Supply and decisions (amplifier, decision, expected Q, Q in V) from a decision file."""
+    try:
+        lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    if len(lines) < 2 or len(lines[0]) != 2 or lines[0][0] != "vdd":
+        raise MeasureError(f"{path} does not begin with the supply")
+    if lines[1] != HEADER:
+        raise MeasureError(f"{path} has no column header")
+    try:
+        vdd = float(lines[0][1])
+        rows = [(int(amp), int(decision), int(expected), float(q)) for amp, decision, expected, q in lines[2:]]
+    except ValueError:
+        raise MeasureError(f"{path} holds a line that is not four numbers") from None
+    if vdd <= 0:
+        raise MeasureError(f"{path} gives a supply of {vdd} V")
+    return vdd, rows
+
+
+def figures(vdd, rows):
+    """Wrong decisions, where a Q more than 10 % of the supply from its expected rail counts as wrong,
+    and the worst Q as a percentage of the way to its expected rail."""
+    seen = {}
+    for amp, decision, expected, q in rows:
+        if not 0 <= amp < AMPLIFIERS or expected not in (0, 1):
+            raise MeasureError(f"amplifier {amp} with expected Q {expected} is out of range")
+        if (amp, decision) in seen:
+            raise MeasureError(f"amplifier {amp} decision {decision} is listed twice")
+        seen[(amp, decision)] = (expected, q)
+    decisions = sorted({decision for _, decision in seen})
+    for amp in range(AMPLIFIERS):
+        for decision in decisions:
+            if (amp, decision) not in seen:
+                raise MeasureError(f"no decision {decision} of amplifier {amp}")
+    for amp in range(AMPLIFIERS):
+        if {seen[(amp, decision)][0] for decision in decisions} != {0, 1}:
+            raise MeasureError(f"amplifier {amp} is not asked for both signs")
+    wrong = 0
+    margin = None
+    for (amp, decision), (expected, q) in sorted(seen.items()):
+        level = q / vdd if expected else 1 - q / vdd
+        if level < 1 - RAIL:
+            wrong += 1
+        margin = level if margin is None else min(margin, level)
+    return {"row_errors": wrong, "row_decisions": len(seen), "row_q_worst_pct": margin * 100}
+
+
+def read_waves(path):
+    """Time and named columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    if not lines:
+        raise MeasureError(f"{path} is empty")
+    names = [name.lower() for name in lines[0].split()]
+    try:
+        rows = [[float(word) for word in line.split()] for line in lines[1:] if line.strip()]
+    except ValueError:
+        raise MeasureError(f"{path} holds a line that is not numbers") from None
+    if not rows or any(len(row) != len(names) for row in rows):
+        raise MeasureError(f"{path} has no rows as wide as its header")
+    columns = {name: [row[i] for row in rows] for i, name in enumerate(names)}
+    for name in ["time", "v(sae)"] + [f"v(q{amp})" for amp in range(AMPLIFIERS)]:
+        if name not in columns:
+            raise MeasureError(f"{path} has no column {name}")
+    return columns
+
+
+def crossings(times, values, level):
+    """Times where values cross level, interpolated, with the direction (+1 rising, -1 falling)."""
+    found = []
+    for i in range(1, len(times)):
+        a, b = values[i - 1] - level, values[i] - level
+        if (a < 0 <= b) or (a >= 0 > b):
+            found.append((times[i - 1] + (times[i] - times[i - 1]) * a / (a - b), 1 if b >= 0 else -1))
+    return found
+
+
+def delay_figures(vdd, columns, judged=(1, 2)):
+    """Slowest SAE to Q delay in ns over the judged reads, counting every Q that turns over
+    while SAE is high; a Q that keeps its level there gives no delay."""
+    times = columns["time"]
+    edges = crossings(times, columns["v(sae)"], vdd / 2)
+    rises = [t for t, direction in edges if direction > 0]
+    falls = [t for t, direction in edges if direction < 0]
+    if len(rises) <= max(judged):
+        raise MeasureError(f"SAE rises {len(rises)} times, read {max(judged)} is judged")
+    delays = []
+    for read in judged:
+        start = rises[read]
+        stop = min([t for t in falls if t > start], default=times[-1])
+        for amp in range(AMPLIFIERS):
+            turns = [t for t, _ in crossings(times, columns[f"v(q{amp})"], vdd / 2) if start < t < stop]
+            if turns:
+                delays.append(turns[0] - start)
+    if not delays:
+        raise MeasureError("no Q turned over while SAE was high")
+    return {"row_sae_to_q_ns": max(delays) * 1e9, "row_q_turns": len(delays)}
+
+
+def main(argv):
+    folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
+    print(f"reading {folder / DECISIONS}")
+    try:
+        vdd, rows = read(folder / DECISIONS)
+        results = figures(vdd, rows)
+        print(f"reading {folder / WAVES}")
+        results.update(delay_figures(vdd, read_waves(folder / WAVES)))
+    except MeasureError as error:
+        print(f"row: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,69 @@
+#!/usr/bin/env python3
+"""Type out sense-row decision files of known answer."""
+
+import pathlib
+
+HERE = pathlib.Path(__file__).resolve().parent
+VDD = 1.2
+LOW, HIGH = 0.002, 1.198
+
+
+def expected(amp, decision):
+    return (amp + decision + 1) % 2
+
+
+def write(name, rows):
+    lines = [f"vdd {VDD}", "amplifier decision expected q"]
+    lines += [f"{amp} {decision} {want} {q:.4f}" for amp, decision, want, q in rows]
+    (HERE / name).write_text("\n".join(lines) + "\n")
+    print(f"wrote {name}")
+
+
+def decisions(changes=None):
+    # every decision right at its rail, apart from the changes {(amp, decision): q}
+    changes = changes or {}
+    rows = []
+    for decision in (0, 1):
+        for amp in range(8):
+            want = expected(amp, decision)
+            q = changes.get((amp, decision), HIGH if want else LOW)
+            rows.append((amp, decision, want, q))
+    return rows
+
+
+# one slow but right decision, 1.10 V on a Q that should be high, first or last in the file
+slow = decisions({(0, 0): 1.10})
+write("row_slow_first.txt", slow)
+write("row_slow_last.txt", slow[1:] + slow[:1])
+
+# one decision flipped and one left near mid-supply
+write("row_two_wrong.txt", decisions({(3, 0): HIGH, (6, 1): 0.5}))
+
+
+def write_waves(name, slow, order=range(8)):
+    # SAE high from 2, 12 and 22 ns for 3 ns, crossing mid-supply at 2.025 ns and so on; every Q
+    # crosses 1.0 ns after SAE rises in the judged reads, amplifier slow's second one 1.75 ns
+    # after, and amplifier 6 keeps its level through read 1
+    times = [i * 0.05e-9 for i in range(501)]
+
+    def sae(t):
+        phase = (t % 10e-9) - 2e-9
+        return VDD if 0.025e-9 <= phase < 3e-9 else 0.0
+
+    def q(amp, t):
+        level = expected(amp, 1) if t >= 22e-9 + (1.8e-9 if amp == slow else 1.0e-9) else \
+            expected(amp, 0) if t >= 13e-9 else 1 - expected(amp, 0)
+        if amp == 6 and t < 23e-9:
+            level = expected(amp, 0)
+        return VDD * level
+
+    header = ["time", "v(sae)"] + [f"v(q{amp})" for amp in order]
+    lines = [" ".join(header)]
+    for t in times:
+        lines.append(" ".join(f"{value:.6e}" for value in [t, sae(t)] + [q(amp, t) for amp in order]))
+    (HERE / name).write_text("\n".join(lines) + "\n")
+    print(f"wrote {name}")
+
+
+write_waves("row_wave.txt", slow=5)
+write_waves("row_wave_reversed.txt", slow=5, order=range(7, -1, -1))
