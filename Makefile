@@ -18,6 +18,7 @@ setup:
 # Run the measurement tests, then the whole sign-off of every configuration.
 test: all
 	$(PYTHON) -m pytest -q tests
+	$(MAKE) rules
 	signoff run signoff/sense_row.toml | tee build/signoff_sense_row.log; \
 	  signoff run signoff/arnica.toml | tee build/signoff.log; \
 	  times > build/signoff.cpu; echo "sign-off CPU time, user and system: $$(tail -1 build/signoff.cpu)"

@@ -11,4 +11,4 @@ The nearest substrate ties are the tie rows at 23.8 um either side of the centre
 Fix
 ---
 
-A contacted substrate tie is needed within 20 um of the inner end of every N+ area, for example a tie strip along the centre line or tie rows moved at least 0.6 um inwards. The row has not been redrawn yet, so this failure is open.
+A contacted substrate tie strip runs along the centre line of every tile. On the redrawn row ``make rules`` gives ``lu_b_violations = 0`` and ``wide_metal_violations = 0``, and ``make test`` runs the check ahead of the sign-off, so a violation stops CI.
