@@ -5,7 +5,8 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 XSCHEM_NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all setup xschem netlists cosim layout test macro macro-mismatch crossings rules clean
+.PHONY: all setup xschem netlists cosim layout test macro macro-mismatch crossings rules clean \
+  ctrl-tb ctrl-tb-build ctrl-reset
 
 all: xschem netlists cosim layout
 
@@ -79,6 +80,30 @@ build/arnica_cal_walk.so: $(COSIM_WRAPPER) rtl/tests/arnica_cal_walk.sv
 build/netlist/calibration_walk.spice: netlist/make_calibration.py
 	@mkdir -p build/netlist
 	$(PYTHON) $< '$$ROOT/build/arnica_cal_walk.so' $@ --name calibration
+
+# Run the controller's testbench around the amplifier model (Verilator).
+CTRL_RTL := rtl/arnica_cal.sv rtl/sim/sg13g2_lgcp_1.sv
+CTRL_TB := build/ctrl_tb/arnica_cal_tb
+
+ctrl-tb: $(CTRL_TB)
+	$(CTRL_TB) +verilator+quiet
+
+ctrl-tb-build:
+	rm -rf build/ctrl_tb
+	$(MAKE) $(CTRL_TB)
+
+$(CTRL_TB): rtl/tests/arnica_cal_tb.sv $(CTRL_RTL)
+	@rm -rf build/ctrl_tb && mkdir -p build/ctrl_tb
+	verilator --binary --timing --no-sched-zero-delay -j 2 --timescale 1ns/1ps \
+	  --top-module arnica_cal_tb -Mdir build/ctrl_tb/obj $^ > build/ctrl_tb/verilator.log 2>&1 \
+	  || { tail -20 build/ctrl_tb/verilator.log; exit 1; }
+	cp build/ctrl_tb/obj/Varnica_cal_tb $@
+
+# Run the controller's reset test with unknown inputs (Icarus).
+ctrl-reset: rtl/tests/arnica_cal_reset.sv $(CTRL_RTL)
+	@rm -rf build/ctrl_reset && mkdir -p build/ctrl_reset
+	iverilog -g2012 -o build/ctrl_reset/arnica_cal_reset.vvp $^
+	vvp -n build/ctrl_reset/arnica_cal_reset.vvp
 
 # The drawn block's schematic: the row and its tile in one file.
 build/netlist/sense_row.spice: build/xschem/sense_amp.spice netlist/sense_row.spice
