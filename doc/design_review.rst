@@ -19,7 +19,7 @@ First round
      - A trial code launched at CLK rise reaches the trim switches about 1 ns later, after SAE, so every decision tests the previous code and the residual offset grows to about 13 mV.
      - serious
      - The controller samples Q and launches the next code at CLK fall, so a code has 5 ns plus the SAE delay to settle.
-     - ``sa_cal`` prints ``trim_to_sae_ns`` and ``code_mismatch`` (codes at the TRIM gates against the codes the controller reports). The controller bench with a delayed TRIM model is not written yet.
+     - ``sa_cal`` prints ``trim_to_sae_ns`` and ``code_mismatch`` (codes at the TRIM gates against the codes the controller reports). The controller testbench ``ctrl_tb`` (row ``ctrl_bench``) delays the codes by 1 ns to the model's trim gates and checks each trial code that an amplifier decides on (``doc/controller.rst``).
    * - R2
      - The d_cosim shim tests output bits with a 32-bit mask, so bits 31 and up of a wide port carry other bits and three amplifiers calibrate open loop.
      - serious
@@ -29,7 +29,7 @@ First round
      - With the controller's clock gated after READY, a reset after READY is never synchronised and no recalibration follows.
      - serious
      - The reset synchroniser and the clock gate's enable run on the ungated clock.
-     - None in the project yet. The controller bench that resets for 1 and 5 cycles after READY is not written yet.
+     - The controller testbench ``ctrl_tb`` (row ``ctrl_bench``) resets for 1 cycle, 5 cycles and 2 ns after READY in both clock phases and checks the whole rerun. The planted fault ``gate_enable`` drops the reset from the gate's enable and is caught.
    * - R4
      - The macro run was costed at 2,300 devices and without a largest time step, so CI would pass its 120-minute limit.
      - serious

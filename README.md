@@ -88,7 +88,7 @@ In a read the wordline ends just after sense enable, which comes about 60 ps aft
 | cells/ | xschem leaf cells and their symbols |
 | netlist/ | core, column, decoder, control and sense row netlists, and the generated array |
 | layout/ | Magic script of the sense row and its picture script |
-| rtl/ | calibration controller and its d_cosim wrapper |
+| rtl/ | calibration controller, its d_cosim wrapper and its logic testbenches |
 | benches/ | ngspice testbenches |
 | measure/ | Python measurement of the testbenches' waveforms |
 | tests/ | pytest tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
