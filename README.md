@@ -45,7 +45,7 @@ Each macro run took 2,280 to 2,550 s of analysis time for its 200 cycles, and ea
 
 ## Setting up and running
 
-You need ngspice 45 with d_cosim and vlnggen, xschem, Verilator, the IHP SG13G2 PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which judges every figure against the specification. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+You need ngspice 45 with d_cosim and vlnggen, xschem, Verilator, OpenROAD-flow-scripts with `$FLOW_HOME` set to its `flow` folder (for the controller's flow), the IHP SG13G2 PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which judges every figure against the specification. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 To run the macro testbench at the typical corner on a fresh machine:
 
