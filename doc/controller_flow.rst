@@ -86,7 +86,7 @@ The design has 46 flip-flops, one clock gate, 22 clock buffers and 128 buffers f
 Clock-to-output delay and power
 -------------------------------
 
-The clock-to-output delay is counted from the falling edge of CLK at the port to each output, with the clock tree, and the figure is the largest over the outputs. At the slow corner CAL is the latest output at 1.59 ns, and TRIM and READY follow within 1.30 ns. At the fast corner the largest is 0.66 ns. The controller's d_cosim instance should use these delays in place of the 0.8 ns assumed so far.
+The clock-to-output delay is counted from the falling edge of CLK at the port to each output, with the clock tree, and the figure is the largest over the outputs. At the slow corner CAL is the latest output at 1.59 ns, and TRIM and READY follow within 1.30 ns. At the fast corner the largest is 0.66 ns. The controller's d_cosim instance in every testbench uses 1.6 ns, the slow corner's figure, at every corner.
 
 Power is the flow's report_power on the routed and extracted design at each corner. It uses the tool's default activity, with the clock running and every input toggling at a tenth of the clock rate. The search registers then keep their clock, so the figure is an estimate for the calibration phase and overstates the controller once READY has stopped the gated clock.
 
