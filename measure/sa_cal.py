@@ -15,6 +15,7 @@ STEPS = 15
 PHASE_NAMES = {PRETRIM: "pre-trim ramp", RESIDUAL: "residual ramp", SPLITS: "split ladder",
                PLUS: "ramp at code +15", MINUS: "ramp at code -15"}
 RAIL = 0.1
+SPLIT_AT = 0.2
 
 
 class MeasureError(Exception):
@@ -35,6 +36,13 @@ def first_after(times, moment):
     if len(later) == 0:
         raise MeasureError(f"no edge after {moment * 1e9:.2f} ns")
     return later[0]
+
+
+def first_before(times, moment):
+    earlier = times[times <= moment]
+    if len(earlier) == 0:
+        raise MeasureError(f"no edge before {moment * 1e9:.2f} ns")
+    return earlier[-1]
 
 
 def signed_code(levels, vdd):
@@ -80,8 +88,14 @@ class Bench:
             raise MeasureError("no SAE or clock edges")
         self.fires = self.fires[self.fires < self.falls[-1]]
         self.phase = np.array([round(waves.at("phase", t)) for t in self.fires])
+
+        # Read the split as SAE leaves ground, before the kickback moves both inputs
+        # By the half-supply crossing the inputs fall by tens of millivolts within a few
+        # picoseconds, so a split read there follows the time step, not the circuit.
+        starts = waves.crossings("sae", SPLIT_AT * self.vdd, "rise")
+        self.starts = np.array([first_before(starts, t) for t in self.fires])
         self.split = np.array([[waves.at(f"inp{k}", t) - waves.at(f"inn{k}", t)
-                                for k in range(self.count)] for t in self.fires])
+                                for k in range(self.count)] for t in self.starts])
         self.decision = np.array([[waves.at(f"q{k}", first_after(self.falls, t)) > half
                                    for k in range(self.count)] for t in self.fires])
         releases = waves.crossings("rst_n", half, "rise")

@@ -38,6 +38,11 @@ def test_worst_amplifier_in_either_order(case):
     check(sa_cal.measure(CASES / case), EXPECTED)
 
 
+def test_split_is_read_before_the_kickback():
+    print("measuring a run whose inputs fall apart by 100 mV just after SAE starts")
+    check(sa_cal.measure(CASES / "sa_cal_kick.txt"), EXPECTED)
+
+
 def test_codes_and_signs():
     figures = sa_cal.measure(CASES / "sa_cal_two.txt")
     print(f"codes {figures['code_0']} and {figures['code_1']}")

@@ -9,7 +9,7 @@ T = 10e-9
 VDD = 1.2
 STEPS = 15
 
-def build(path, amps, mismatch=False, undecided=False, turned=None, short_code=False):
+def build(path, amps, mismatch=False, undecided=False, turned=None, short_code=False, kick=False):
     pre = [a[0] * 1e-3 for a in amps]
     codes = [a[1] for a in amps]
     step = 2.5e-3
@@ -77,6 +77,10 @@ def build(path, amps, mismatch=False, undecided=False, turned=None, short_code=F
             q.append((fire + 0.5e-9, level))
             inp.append((i * T + 0.3e-9, VDD - max(0.0, -d)))
             inn.append((i * T + 0.3e-9, VDD - max(0.0, d)))
+            # Kick both inputs down, unequally, from just before SAE's half-supply crossing
+            if kick:
+                inp.append((fire + 0.04e-9, VDD - max(0.0, -d) - 0.3))
+                inn.append((fire + 0.04e-9, VDD - max(0.0, d) - 0.2))
         pw(f"q{k}", edges(q)); pw(f"inp{k}", edges(inp)); pw(f"inn{k}", edges(inn))
     # Row gates carry the forced codes in phases 5 and 6, the controller's codes elsewhere
     forced_start = (b1 - len(plus) - len(minus)) * T + 0.2e-9
@@ -114,3 +118,4 @@ build(HERE / "sa_cal_two_swapped.txt", [(-5, 2), (7, -1)])
 build(HERE / "sa_cal_faults.txt", [(7, -1), (-5, 2)], mismatch=True, undecided=True)
 build(HERE / "sa_cal_turned.txt", [(7, -1), (-5, 2)], turned=2e-3)
 build(HERE / "sa_cal_short_code.txt", [(7, -1), (-5, 2)], short_code=True)
+build(HERE / "sa_cal_kick.txt", [(7, -1), (-5, 2)], kick=True)
