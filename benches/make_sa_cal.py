@@ -21,6 +21,7 @@ CALIBRATION_CYCLES = 8
 
 # Solver settings
 RELTOL = "1e-4"
+TRTOL = 30
 MAX_STEP = "1n"
 
 # Build the schedule, one (phase, split in mV) per cycle
@@ -217,8 +218,10 @@ a(f".option klu reltol={RELTOL}")
 a("")
 a(".control")
 L.extend(wrap("save", nodes))
-a("* Keep the usual trtol: the XSPICE devices would cut it to 1 and double the steps")
-a("set xtrtol=7")
+a("* Set trtol through xtrtol, since the XSPICE devices would cut it to 1")
+a("* At 30 SAE moves by less than 8 ps against trtol 7, and the splits read as SAE leaves")
+a("* ground by less than 0.2 mV. At 50 and above SAE moves by 12 ps or more.")
+a(f"set xtrtol={TRTOL}")
 a(f"tran 20p {ns(END * T)} 0 {MAX_STEP}")
 a("set wr_singlescale")
 a("set wr_vecnames")
