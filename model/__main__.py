@@ -1,0 +1,122 @@
+"""Error and noise model bench: block simulations at one corner, then the model's figures."""
+
+import math
+import os
+import pathlib
+import re
+import sys
+
+import numpy as np
+
+from . import decks, equations, macro, spice
+
+TILE_DEVICES = {"input": "XMINP", "latch_n": "XMXN", "latch_p": "XMXP"}
+MISMATCH = {"nmos": "sg13g2_lv_nmos_delvto_mm", "pmos": "sg13g2_lv_pmos_delvto_mm"}
+
+
+def device_sizes(text, name):
+    """Width and length in metres of one device line of a netlist."""
+    for line in text.splitlines():
+        if line.split()[:1] == [name]:
+            width = re.search(r"\bw=([\d.]+)u", line)
+            length = re.search(r"\bl=([\d.]+)u", line)
+            kind = "pmos" if "pmos" in line else "nmos"
+            if width and length:
+                return float(width.group(1)) * 1e-6, float(length.group(1)) * 1e-6, kind
+    raise ValueError(f"device {name} not found")
+
+
+def mismatch_coefficient(kind):
+    """Threshold mismatch coefficient of the kit, in V m."""
+    library = (pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+               / "sg13g2_moslv_mismatch.lib").read_text()
+    match = re.search(rf"\.param\s+{MISMATCH[kind]}\s*=\s*([\d.eE+-]+)", library)
+    if not match:
+        raise ValueError(f"{MISMATCH[kind]} not in the kit's mismatch library")
+    return float(match.group(1)) * 1e-6
+
+
+def pretrim_offset():
+    """Offset sigma before trim: input pair at sensitivity 1, latch pairs by their gm ratio to it."""
+    text = (decks.ROOT / "build" / "xschem" / "sense_amp.spice").read_text()
+    sizes = {role: device_sizes(text, name) for role, name in TILE_DEVICES.items()}
+    ratio_in = sizes["input"][0] / sizes["input"][1]
+    pairs = []
+    for role, (width, length, kind) in sizes.items():
+        sensitivity = 1.0 if role == "input" else math.sqrt((width / length) / ratio_in)
+        pairs.append((sensitivity, equations.pelgrom_sigma(mismatch_coefficient(kind), width, length)))
+    return equations.pretrim_sigma(pairs)
+
+
+def noise_spectrum(path):
+    table = np.genfromtxt(path)
+    if table.ndim != 2 or table.shape[1] < 2 or len(table) < 10:
+        raise ValueError(f"{path} holds no noise spectrum")
+    return table[:, 0], table[:, 1]
+
+
+def main():
+    env = dict(os.environ)
+    folder = pathlib.Path(env["SIGNOFF_DIR"])
+    vdd = float(env["SIGNOFF_VDD"])
+    spice.spiceinit(folder)
+
+    # bitcell currents and bitline capacitance
+    cell = spice.run("cells", decks.cells(env), folder, ["i_read", "i_leak", "q_read", "q_leak", "c_bl"])
+    if cell["q_read"] > 0.3 * vdd or cell["q_leak"] > 0.3 * vdd:
+        raise spice.SimulationError("a probed bitcell lost its stored 0")
+
+    # clock to wordline and to SAE
+    path = spice.run("path", decks.path(env), folder, ["t_clk_wl", "t_clk_sae"])
+    wordline_to_enable = path["t_clk_sae"] - path["t_clk_wl"]
+    if wordline_to_enable <= 0:
+        raise spice.SimulationError("SAE rises before the wordline")
+    signal = equations.split(wordline_to_enable, cell["i_read"], cell["i_leak"], cell["c_bl"])
+    leak_signal = equations.UNSELECTED_CELLS * cell["i_leak"] * wordline_to_enable / cell["c_bl"]
+
+    # SAE to the last Q at the model's split
+    names = [f"q{read}_{bit}" for read in (1, 2) for bit in range(8)] + ["sae1", "sae2"]
+    row = spice.run("sense", decks.sense(env, wordline_to_enable, signal, leak_signal), folder, names)
+    enable_to_output = max(max(row[f"q{read}_{bit}"] for bit in range(8)) - row[f"sae{read}"]
+                           for read in (1, 2))
+
+    # tile noise at its balanced point
+    tile = spice.run("tile", decks.tile(env), folder, ["noise_imbalance"])
+    if tile["noise_imbalance"] > 0.05 * vdd:
+        raise spice.SimulationError("the tile's noise operating point is not balanced")
+    frequency, density = noise_spectrum(folder / "tile_noise.txt")
+    bandwidth = equations.integration_bandwidth(enable_to_output)
+    noise = equations.noise_sigma(frequency, density, bandwidth)
+
+    # whole macro, transistors
+    spice.run("macro_read", macro.deck(env), folder, ["macro_done"], limit_s=1800)
+    measured = macro.access(macro.read_table(folder / "macro_read.txt"), vdd)
+
+    # model figures
+    pretrim = pretrim_offset()
+    modelled = equations.access_time(path["t_clk_wl"], wordline_to_enable, enable_to_output)
+    figures = {
+        "i_read_ua": cell["i_read"] * 1e6,
+        "i_leak_pa": cell["i_leak"] * 1e12,
+        "c_bl_ff": cell["c_bl"] * 1e15,
+        "t_clk_wl_ns": path["t_clk_wl"] * 1e9,
+        "t_wl_sae_ns": wordline_to_enable * 1e9,
+        "t_sae_q_ns": enable_to_output * 1e9,
+        "split_sae_mv": signal * 1e3,
+        "sigma_pretrim_mv": pretrim * 1e3,
+        "sigma_noise_mv": noise * 1e3,
+        "t_access_model_ns": modelled * 1e9,
+        "t_access_transistors_ns": measured * 1e9,
+        "t_access_err_pct": equations.error_pct(modelled, measured),
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, ValueError, KeyError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,249 @@
+"""Block decks of the model"""
+
+import pathlib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+NETLISTS = ("control", "decoder", "array", "column")
+CAPACITANCE_HZ = 1e6
+
+
+def core_netlist(name):
+    """A hand-written level of the core, with the project root filled in."""
+    return (ROOT / "netlist" / f"{name}.spice").read_text().replace("$ROOT", str(ROOT))
+
+
+def preamble(title, env):
+    return "\n".join([
+        f"* {title}",
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        "",
+    ])
+
+
+def stdcells():
+    kit = pathlib.Path(__import__("os").environ["PDK_ROOT"]) / "ihp-sg13g2"
+    return f".include {kit}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice\n"
+
+
+def row_pins(inputs, trim="0"):
+    """Pin list of the sense row: input pairs, SAE, TH, trims, outputs, supplies."""
+    pins = " ".join(f"{p} {n}" for p, n in inputs)
+    trims = " ".join(trim for _ in range(40))
+    outputs = " ".join(f"q{bit}" for bit in range(8))
+    return pins, trims, outputs
+
+
+def cells(env):
+    """Bitcell read current and leakage, and the read bitline's capacitance."""
+    lines = [preamble("arnica-sense model: bitcell currents and bitline capacitance", env)]
+    lines += ["vdd vdd 0 {vdd}", ""]
+
+    # read and leakage cells, both holding 0 on the BL side
+    lines += [
+        "vbl_read bl_read 0 {vdd}",
+        "vblb_read blb_read 0 {vdd}",
+        "xread bl_read blb_read vdd vdd 0 bitcell",
+        "vbl_leak bl_leak 0 {vdd}",
+        "vblb_leak blb_leak 0 {vdd}",
+        "xleak bl_leak blb_leak 0 vdd 0 bitcell",
+        ".ic v(xread.q)=0 v(xread.qb)={vdd} v(xleak.q)=0 v(xleak.qb)={vdd}",
+        "",
+    ]
+
+    # column 0 of bit 0 read through the mux into amplifier 0, precharge off
+    bitlines = " ".join(["bl0 blb0 bl1 blb1"] + ["vdd vdd"] * 14)
+    wordlines = " ".join(["0"] * 16)
+    inputs = [("sain", "sainb")] + [("vdd", "vdd")] * 7
+    pins, trims, outputs = row_pins(inputs)
+    lines += [
+        "vbl0 bl0 0 dc {vdd} ac 1",
+        "vblb0 blb0 0 {vdd}",
+        "vbl1 bl1 0 {vdd}",
+        "vblb1 blb1 0 {vdd}",
+        f"xarray {bitlines} {wordlines} vdd 0 array",
+        "xcolumn bl0 blb0 bl1 blb1 sain sainb 0 vdd vdd 0 vdd 0 0 0 vdd 0 column",
+        f"xsense {pins} 0 vdd {trims} {outputs} vdd 0 sense_row",
+        "",
+    ]
+    lines += [core_netlist("array"), core_netlist("column")]
+    lines += [
+        ".control",
+        "tran 10p 2n",
+        "meas tran iread find i(vbl_read) at=2n",
+        "meas tran ileak find i(vbl_leak) at=2n",
+        "meas tran qread find v(xread.q) at=2n",
+        "meas tran qleak find v(xleak.q) at=2n",
+        "let iread = -iread",
+        "let ileak = -ileak",
+        'echo "i_read = $&iread"',
+        'echo "i_leak = $&ileak"',
+        'echo "q_read = $&qread"',
+        'echo "q_leak = $&qleak"',
+        f"ac lin 1 {CAPACITANCE_HZ:g} {CAPACITANCE_HZ:g}",
+        f"let cbl = abs(imag(i(vbl0))) / (2 * pi * {CAPACITANCE_HZ:g})",
+        'echo "c_bl = $&cbl"',
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def pwl(points):
+    return "PWL(" + " ".join(f"{time * 1e9:.4f}n {level}" for time, level in points) + ")"
+
+
+def logic(name, changes, stop, edge=100e-12, driver="sg13g2_buf_2"):
+    """A logic input through 1 kOhm into a kit buffer, from (time, high) changes."""
+    points = [(0.0, "{vdd}" if changes[0][1] else "0")]
+    level = changes[0][1]
+    for time, high in changes[1:]:
+        if high == level:
+            continue
+        points += [(time, "{vdd}" if level else "0"), (time + edge, "{vdd}" if high else "0")]
+        level = high
+    points.append((stop, "{vdd}" if level else "0"))
+    return [f"v{name}_src {name}_src 0 {pwl(points)}",
+            f"r{name}_src {name}_src {name}_in 1k",
+            f"xdrv_{name} {name.upper()} {name}_in vdd 0 {driver}"]
+
+
+PATH_RISES = (2e-9,)
+PERIOD = 10e-9
+
+
+def path(env):
+    """Clock to wordline and clock to SAE in the core, trim code 0, word 1 read twice."""
+    stop = PATH_RISES[-1] + PERIOD * 0.25
+    lines = [preamble("arnica-sense model: clock, wordline and sense-enable path", env), stdcells()]
+    lines += ["vdd vdd 0 {vdd}", ""]
+
+    # clock and a read of word 1 held on the inputs
+    clock = [(0.0, 0)]
+    for rise in PATH_RISES:
+        clock += [(rise, 1), (rise + PERIOD / 2, 0)]
+    lines += logic("clk", clock, stop, driver="sg13g2_buf_8")
+    held = {"cal": 0, "we": 0, "a0": 1, "a1": 0, "a2": 0, "a3": 0, "a4": 0}
+    held.update({f"d{bit}": 0 for bit in range(8)})
+    for name, high in held.items():
+        lines += logic(name, [(0.0, high)], stop)
+    lines += [
+        "vready READY 0 {vdd}",
+        "xcore CLK CAL READY WE A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 "
+        + " ".join("0" for _ in range(40)) + " "
+        + " ".join(f"Q{bit}" for bit in range(8)) + " vdd 0 arnica_core",
+    ]
+    lines += [f"cq{bit} Q{bit} 0 20f" for bit in range(8)]
+    lines += [core_netlist(name) for name in ("arnica_core",) + NETLISTS]
+    second = PATH_RISES[-1]
+    half = float(env["SIGNOFF_VDD"]) / 2
+    lines += [
+        ".option reltol=1e-3 method=gear",
+        ".control",
+        "save v(clk) v(xcore.wl0) v(xcore.sae)",
+        f"tran 10p {stop * 1e9:.2f}n 0 0.2n",
+        f"meas tran clk_at when v(clk)={half:g} rise=1 from={second * 1e9 - 1:.2f}n",
+        f"meas tran wl_at when v(xcore.wl0)={half:g} rise=1 from={second * 1e9 - 1:.2f}n",
+        f"meas tran sae_at when v(xcore.sae)={half:g} rise=1 from={second * 1e9 - 1:.2f}n",
+        "let clock_to_wordline = wl_at - clk_at",
+        "let clock_to_enable = sae_at - clk_at",
+        'echo "t_clk_wl = $&clock_to_wordline"',
+        'echo "t_clk_sae = $&clock_to_enable"',
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+SENSE_RISES = (2e-9, 12e-9, 22e-9)
+SENSE_FIRST = 4e-9
+
+
+def sense(env, wordline_to_enable, signal, leak_signal):
+    """SAE to the last Q of the sense row, inputs split as the model's bitlines.
+
+    The first read sets every latch with a wide split, the next two read
+    opposite data at the model's split.
+    """
+    half = float(env["SIGNOFF_VDD"]) / 2
+    vdd = float(env["SIGNOFF_VDD"])
+    stop = SENSE_RISES[-1] + PERIOD / 2 + 1e-9
+    lines = [preamble("arnica-sense model: sense row from SAE to Q", env), stdcells()]
+    lines += ["vdd vdd 0 {vdd}", ".csparam vdd={vdd}", ""]
+
+    # SAE through the control block's gate and driver stage
+    enable = [(0.0, 0)]
+    for rise in SENSE_RISES:
+        enable += [(rise, 1), (rise + PERIOD / 2, 0)]
+    lines += logic("sae_in", enable, stop)
+    lines += ["xsae_g SAE_IN sae_x vdd 0 inv"]
+    lines += [f"xsae_{index} sae_x sae vdd 0 inv" for index in range(9)]
+    lines += ["csae sae 0 10f", ""]
+
+    # inputs: the low side falls by the split from wordline to SAE, the high side by the leakage
+    splits = [(0.1, 0.1 * leak_signal / signal if signal > 0 else 0.0), (signal, leak_signal),
+              (signal, leak_signal)]
+    low_p, low_n = [(0.0, vdd)], [(0.0, vdd)]
+    for index, (rise, (deep, shallow)) in enumerate(zip(SENSE_RISES, splits)):
+        start = rise - wordline_to_enable
+        positive_low = index % 2 == 0
+        for points, low in ((low_p, positive_low), (low_n, not positive_low)):
+            drop = deep if low else shallow
+            points += [(start, vdd), (rise, vdd - drop), (rise + PERIOD / 2, vdd - drop),
+                       (rise + PERIOD / 2 + 0.2e-9, vdd)]
+    lines += [f"vinp inp_src 0 PWL({' '.join(f'{t * 1e9:.4f}n {v:.6f}' for t, v in low_p)})",
+              f"vinn inn_src 0 PWL({' '.join(f'{t * 1e9:.4f}n {v:.6f}' for t, v in low_n)})",
+              "rinp inp_src inp 1k", "rinn inn_src inn 1k", ""]
+
+    # row at code 0 with TH high, every amplifier on the same pair
+    pins, trims, outputs = row_pins([("inp", "inn")] * 8)
+    lines += [f"xsense {pins} sae vdd {trims} {outputs} vdd 0 sense_row"]
+    for bit in range(8):
+        lines += [f"xload{bit} load{bit} 0 q{bit} vdd vdd 0 sg13g2_dfrbpq_1", f"cq{bit} q{bit} 0 20f"]
+    lines += [".option reltol=1e-4 method=gear", ".control", "save v(sae) " + " ".join(f"v(q{b})" for b in range(8))]
+    lines += [f"tran 10p {stop * 1e9:.2f}n 0 50p"]
+    for read, rise in enumerate(SENSE_RISES[1:], start=1):
+        start = rise - 0.5e-9
+        lines += [f"meas tran sae{read} when v(sae)={half:g} rise=1 from={start * 1e9:.3f}n"]
+        for bit in range(8):
+            lines += [f"meas tran q{read}_{bit} when v(q{bit})={half:g} cross=1 from={start * 1e9:.3f}n",
+                      f'echo "q{read}_{bit} = $&q{read}_{bit}"']
+        lines += [f'echo "sae{read} = $&sae{read}"']
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def tile(env, bisections=9, span=0.08):
+    """One amplifier tile: .noise at its balanced point, and its offset at the trim range's ends.
+
+    The tile is the schematic, because the extracted row carries no inner names to probe.
+    """
+    half = float(env["SIGNOFF_VDD"]) / 2
+    lines = [preamble("arnica-sense model: amplifier tile noise and trim range", env),
+             f".include {ROOT}/build/xschem/sense_amp.spice", ""]
+    lines += [
+        "vdd vdd 0 {vdd}",
+        ".csparam vdd={vdd}",
+        "vinp inp 0 dc {vdd} ac 1",
+        "vinn inn 0 dc {vdd}",
+        "vsae sae 0 {vdd}",
+        "vth th 0 {vdd}",
+        "vts ts 0 0",
+        "vtm tm 0 0",
+        "xamp inp inn sae th ts tm tm tm tm q vdd 0 sense_amp",
+        "cq q 0 20f",
+        ".nodeset v(xamp.outp)={vdd/2} v(xamp.outm)={vdd/2}",
+        "",
+        ".control",
+        "* Balanced point with SAE high, the start of the latch's regeneration",
+        "op",
+        "let imbalance = abs(v(xamp.outp) - v(xamp.outm))",
+        'echo "noise_imbalance = $&imbalance"',
+        "noise v(xamp.outp, xamp.outm) vinp dec 20 1e3 1e12",
+        "setplot noise1",
+        "wrdata tile_noise.txt inoise_spectrum",
+        "setplot const",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines)
