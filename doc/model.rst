@@ -89,7 +89,33 @@ Figures
 The testbench prints ``t_access_err_pct`` with its terms (``t_clk_wl_ns``,
 ``t_wl_sae_ns``, ``t_sae_q_ns``, ``t_access_model_ns``, ``t_access_transistors_ns``),
 the block parameters (``i_read_ua``, ``i_leak_pa``, ``c_bl_ff``), ``split_sae_mv``,
-``sigma_pretrim_mv`` and ``sigma_noise_mv``.
+``sigma_pretrim_mv`` and ``sigma_noise_mv``. The run
+``signoff sim signoff/arnica.toml model --corner tt`` gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+   * - I_read, I_leak
+     - 64.7 uA, 3.66 pA
+   * - C_bl
+     - 34.0 fF
+   * - CLK to WL, WL to SAE, SAE to Q
+     - 0.731, 0.076, 1.114 ns
+   * - split at SAE (model)
+     - 143.7 mV
+   * - offset sigma before trim (estimate)
+     - 6.31 mV
+   * - noise sigma (estimate)
+     - 27.9 mV
+   * - access time, model against transistors
+     - 1.921 against 2.076 ns
+   * - ``t_access_err_pct``
+     - 7.46 %
+
+The other corners have not been run yet. The run took about 13 CPU minutes, of which
+the macro read took 340 s and the path deck about 150 s.
 
 Limitations
 -----------
@@ -98,7 +124,7 @@ Limitations
 yet measure, so the stretch row ``model_error_probability`` has no value.
 
 The noise estimate is dominated by flicker noise integrated from 1 kHz at the tile's
-balanced point. In a first run at the typical corner it came to about 24 mV, far above
+balanced point. At the typical corner it came to 27.9 mV, far above
 what the trimmed reads show, so the linearisation at the balanced point is not a sound
 operating point for this amplifier and the figure is not used in any limit.
 
