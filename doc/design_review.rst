@@ -116,8 +116,8 @@ A clean-clone CI run of the first whole macro and a reading of its netlists, ben
    * - V1
      - The split at SAE is 717 mV on the nominal cell at tt (620 mV for a 3-sigma weak cell), so SAE fires long after the bitline resolves, and the amplifier trimmed at VDD reads 0.3 to 0.4 V lower in common mode.
      - serious
-     - The SAE chain copies the path only as far as WLEN, the SAE gate and driver stand in for the row gate and wordline driver, and two split stages set the split (SAE 57 ps after the wordline at tt).
-     - Rows ``split_at_sae`` (weak-cell split on the smaller of bitlines and amplifier inputs, raised to at least 25 mV, the specification's 20 mV plus the 5 mV residual) and ``split_at_sae_max`` (nominal split at most 150 mV) in the macro testbench at every corner. Whole-core probes are in ``doc/failures/sense-enable-late.rst``. In the clean-clone CI run the nominal split is at most 121.8 mV, but the weak-cell split on the amplifier inputs is 20.0 to 23.9 mV at ff_hot, fs_hot and ss_hot, so ``split_at_sae`` is open.
+     - The SAE chain copies the path only as far as WLEN, the SAE gate and driver stand in for the row gate and wordline driver, and two split stages set the split (SAE 71 ps after the wordline at tt, 38 to 111 ps over the corners). The read mux is 3 um wide, so the amplifier inputs follow the bitlines (``doc/failures/split-at-amplifier-inputs.rst``).
+     - Rows ``split_at_sae`` (weak-cell split on the smaller of bitlines and amplifier inputs, raised to at least 25 mV, the specification's 20 mV plus the 5 mV residual) and ``split_at_sae_max`` (nominal split at most 150 mV) in the macro testbench at every corner. Whole-core probes are in ``doc/failures/sense-enable-late.rst``. Macro runs with ``signoff sim`` after the mux and split stages changed gave a weak-cell split of 40.7 mV at ff_hot and 45.0 mV at tt (schematic row) and 43.7 mV at ss_hot (extracted row), with the nominal split at most 106.6 mV.
    * - V2
      - The wordline stays high for the whole high phase, so every read swings 16 bitlines by about 1 V and supply current is 265.6 uA at tt.
      - serious
@@ -137,7 +137,7 @@ A clean-clone CI run of the first whole macro and a reading of its netlists, ben
      - CI passes a small machine's limit: 268 CPU minutes before the drawn row, faults and model.
      - serious
      - The macro runs with the trapezoidal method and a 1 ns largest step (a fifth fewer iterations over its first 300 ns), and the sense tile went from 125 to 95 devices.
-     - Open. ``make test`` prints the CPU sum of the whole sign-off, recorded in the README: 643 CPU minutes in the clean-clone CI run, far above 180 CPU minutes (see ``doc/failures/macro-run-time.rst`` and ``doc/failures/sa-cal-run-time.rst``).
+     - Open. ``make test`` prints the CPU sum of the whole sign-off, recorded in the README with the run that made it, and still far above 180 CPU minutes. The sense-row testbench runs at trtol 30, about half its former CPU time with every figure within 0.13 mV, and a looser tolerance did not cut the macro's iterations (see ``doc/failures/macro-run-time.rst`` and ``doc/failures/sa-cal-run-time.rst``).
    * - V6
      - A split ladder of 20, 10, 5, 4 and 3 mV reports an amplifier that fails at 10 mV as about 18 mV.
      - minor
