@@ -116,7 +116,7 @@ A clean-clone CI run of the first whole macro and a reading of its netlists, ben
    * - V1
      - The split at SAE is 717 mV on the nominal cell at tt (620 mV for a 3-sigma weak cell), so SAE fires long after the bitline resolves, and the amplifier trimmed at VDD reads 0.3 to 0.4 V lower in common mode.
      - serious
-     - The SAE chain copies the path only as far as WLEN, the SAE gate and driver stand in for the row gate and wordline driver, and two split stages set the split (SAE 71 ps after the wordline at tt, 38 to 111 ps over the corners). The read mux is 3 um wide, so the amplifier inputs follow the bitlines (``doc/failures/split-at-amplifier-inputs.rst``).
+     - The SAE chain copies the path only as far as WLEN, the SAE gate and driver stand in for the row gate and wordline driver, and two split stages set the split (SAE 71 ps after the wordline at tt, 48 to 111 ps over the corners, timing testbench). The read mux is 3 um wide, so the amplifier inputs follow the bitlines (``doc/failures/split-at-amplifier-inputs.rst``).
      - Rows ``split_at_sae`` (weak-cell split on the smaller of bitlines and amplifier inputs, raised to at least 25 mV, the specification's 20 mV plus the 5 mV residual) and ``split_at_sae_max`` (nominal split at most 150 mV) in the macro testbench at every corner. Whole-core probes are in ``doc/failures/sense-enable-late.rst``. Macro runs with ``signoff sim`` after the mux and split stages changed gave a weak-cell split of 40.7 mV at ff_hot and 45.0 mV at tt (schematic row) and 43.7 mV at ss_hot (extracted row), with the nominal split at most 106.6 mV.
    * - V2
      - The wordline stays high for the whole high phase, so every read swings 16 bitlines by about 1 V and supply current is 265.6 uA at tt.
