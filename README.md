@@ -45,7 +45,7 @@ Each macro run took 2,280 to 2,550 s of analysis time for its 200 cycles, and ea
 
 ## Setting up and running
 
-You need ngspice 45 with d_cosim and vlnggen, xschem, Verilator, OpenROAD-flow-scripts with `$FLOW_HOME` set to its `flow` folder (for the controller's flow), the IHP SG13G2 PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which judges every figure against the specification. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+You need ngspice 45 with d_cosim and vlnggen, xschem, Magic, KLayout's Python module in `$PYTHON_EXE`, Verilator, Icarus Verilog, Yosys and OpenROAD-flow-scripts with `$FLOW_HOME` set to its `flow` folder (for the controller's flow), the IHP SG13G2 PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which judges every figure against the specification. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 To run the macro testbench at the typical corner on a fresh machine:
 
@@ -53,7 +53,7 @@ To run the macro testbench at the typical corner on a fresh machine:
 make setup macro
 ```
 
-To pass the tests (the measurement tests, then `signoff run signoff/arnica.toml` over every corner and its planted fault):
+To pass the tests (the measurement tests, the own latch-up and wide-metal check of the drawn row, then `signoff run` on `signoff/sense_row.toml` and `signoff/arnica.toml` over every corner and their planted faults):
 
 ```
 make setup test
@@ -61,7 +61,7 @@ make setup test
 
 `make setup` installs the Debian and Python packages that the build uses. CI runs `.ci/run`, which does the same and then prints the open items. `make test` also prints the CPU time of the whole sign-off, summed over every process.
 
-Runs outside CI are make targets: `make crossings` runs each block's shortest testbench at the corner crossings (results in `doc/crossings.rst`), and `make macro-mismatch` runs the macro with mismatch on every device at two seeds at ss_hot and fs_hot (not run yet).
+Runs outside CI are make targets: `make crossings` runs each block's shortest testbench at the corner crossings (results in `doc/crossings.rst`), and `make macro-mismatch` runs the macro with mismatch on every device at two seeds at ss_hot and fs_hot (not run yet). `make layout` draws the sense row and `make rules` checks it.
 
 ## Ports
 
@@ -79,7 +79,7 @@ The core registers CAL with A, D and WE at the rising edge of CLK, so a cycle is
 
 CAL rises as soon as RST_N is asserted and stays high until the search is done, so a write presented during reset never lands. The codes and READY change only at a falling edge of CLK, while the amplifiers are in reset. READY also drives the half-step input TH of every amplifier: the search decides at whole trim codes, and reads then take place half a step further on, which leaves at most half a step of offset. A pulse on RST_N at any time recalibrates without raising a wordline, so the array keeps its data. Use it after a large change of temperature or supply, because the trim step follows the input pair's overdrive and a code found cold is too weak hot.
 
-In a read the wordline ends just after sense enable, which comes about 60 ps after the wordline rises at tt, so the selected bitlines split by about 100 mV at sense enable instead of swinging to ground.
+In a read the wordline ends just after sense enable, which comes about 70 ps after the wordline rises at tt, so the selected bitlines split by about 100 mV at sense enable instead of swinging to ground. Calibrating cold and reading hot leaves up to 11.8 mV of offset (`doc/trim_drift.rst`).
 
 ## Layout of the repository
 
@@ -87,11 +87,13 @@ In a read the wordline ends just after sense enable, which comes about 60 ps aft
 |---|---|
 | cells/ | xschem leaf cells and their symbols |
 | netlist/ | core, column, decoder, control and sense row netlists, and the generated array |
-| layout/ | Magic script of the sense row and its picture script |
+| layout/ | Magic script of the sense row, its picture script and the own latch-up and wide-metal check |
+| model/ | error and noise model, run as one testbench |
+| flow/ | the controller through the kit's OpenROAD flow |
 | rtl/ | calibration controller, its d_cosim wrapper and its logic testbenches |
 | benches/ | ngspice testbenches |
 | measure/ | Python measurement of the testbenches' waveforms |
 | tests/ | pytest tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | sign-off configuration, the locked limits and the open items |
 | crossings/ | configuration of the corner crossings, run outside CI |
-| doc/ | design review, corner crossings, the sense-row layout and notes on design failures |
+| doc/ | design review, corner crossings, the sense-row layout, the controller, the model, trim drift and notes on design failures |
