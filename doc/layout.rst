@@ -11,7 +11,7 @@ The sense row is eight sense-amplifier tiles placed side by side at the column p
 Building and checking
 ---------------------
 
-You build the layout with ``make layout``, which runs the script in Magic in batch. The script stops with a message when a net finds no free track, so a change that does not fit never writes a GDS. ``signoff run signoff/sense_row.toml`` then runs DRC with the kit's KLayout deck, LVS against ``build/netlist/sense_row.spice``, capacitance extraction and the row's testbench at tt, ss_hot and ff_hot, and plants the layout fault. ``signoff extract signoff/sense_row.toml`` gives the extracted netlist alone in a few seconds. ``signoff/arnica.toml`` gives the row its ``layout`` key, so the macro, calibration and power-up testbenches simulate the extracted row.
+You build the layout with ``make layout``, which runs the script in Magic in batch. The script stops with a message when a net finds no free track, so a change that does not fit never writes a GDS. ``signoff run signoff/sense_row.toml`` then runs DRC with the kit's KLayout deck, LVS against ``build/netlist/sense_row.spice``, capacitance extraction and the row's testbench at tt, ss_hot and ff_hot, and plants the layout fault. ``signoff extract signoff/sense_row.toml`` gives the extracted netlist alone in a few seconds. The extracted row carries a systematic offset of about 11 mV that the schematic does not (see Systematic offset of the drawn sense row), so ``signoff/arnica.toml`` keeps the schematic row for the macro, calibration, power-up and model testbenches until the row is redrawn.
 
 Floorplan
 ---------
