@@ -89,33 +89,91 @@ Figures
 The testbench prints ``t_access_err_pct`` with its terms (``t_clk_wl_ns``,
 ``t_wl_sae_ns``, ``t_sae_q_ns``, ``t_access_model_ns``, ``t_access_transistors_ns``),
 the block parameters (``i_read_ua``, ``i_leak_pa``, ``c_bl_ff``), ``split_sae_mv``,
-``sigma_pretrim_mv`` and ``sigma_noise_mv``. The run
-``signoff sim signoff/arnica.toml model --corner tt`` gave:
+``sigma_pretrim_mv`` and ``sigma_noise_mv``. The runs
+``signoff sim signoff/arnica.toml model --corner C`` at each corner, with the schematic
+sense row, gave:
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt
-   * - I_read, I_leak
-     - 64.7 uA, 3.66 pA
-   * - C_bl
-     - 34.0 fF
-   * - CLK to WL, WL to SAE, SAE to Q
-     - 0.731, 0.076, 1.114 ns
-   * - split at SAE (model)
-     - 143.7 mV
-   * - offset sigma before trim (estimate)
-     - 6.31 mV
-   * - noise sigma (estimate)
-     - 27.9 mV
-   * - access time, model against transistors
-     - 1.921 against 2.076 ns
+     - ss_hot
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - I_read (uA)
+     - 64.7
+     - 33.9
+     - 89.2
+     - 40.8
+     - 48.9
+   * - I_leak (pA)
+     - 3.66
+     - 22.4
+     - 1,711
+     - 0.044
+     - 637
+   * - C_bl (fF)
+     - 34.3
+     - 34.7
+     - 34.2
+     - 34.3
+     - 34.7
+   * - CLK to WL (ns)
+     - 0.732
+     - 1.171
+     - 0.544
+     - 0.962
+     - 0.940
+   * - WL to SAE (ns)
+     - 0.077
+     - 0.125
+     - 0.047
+     - 0.090
+     - 0.093
+   * - SAE to Q (ns)
+     - 0.716
+     - 1.092
+     - 0.653
+     - 0.823
+     - 0.936
+   * - Split at SAE, model (mV)
+     - 144.9
+     - 122.0
+     - 122.0
+     - 107.2
+     - 131.3
+   * - Noise sigma, estimate (mV)
+     - 28.3
+     - 27.6
+     - 19.3
+     - 38.3
+     - 23.9
+   * - Access, model (ns)
+     - 1.525
+     - 2.388
+     - 1.244
+     - 1.875
+     - 1.969
+   * - Access, transistors (ns)
+     - 1.624
+     - 2.560
+     - 1.281
+     - 1.974
+     - 2.149
    * - ``t_access_err_pct``
-     - 7.46 %
+     - 6.13
+     - 6.73
+     - 2.90
+     - 5.00
+     - 8.37
 
-The other corners have not been run yet. The run took about 13 CPU minutes, of which
-the macro read took 340 s and the path deck about 150 s.
+The offset sigma before trim is 6.31 mV at every corner, since it comes from the kit's
+mismatch coefficients and the device areas alone. A run takes about 13 CPU minutes. With
+the drawn row, whose SAE to Q is about twice as long, the error was 7.46 % at tt and
+10.52 % at ss_hot and 10.96 % at fs_hot, because the model's path deck then still took
+the row's delay from its own tile.
 
 Limitations
 -----------
