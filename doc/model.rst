@@ -171,9 +171,9 @@ sense row, gave:
 
 The offset sigma before trim is 6.31 mV at every corner, since it comes from the kit's
 mismatch coefficients and the device areas alone. A run takes about 13 CPU minutes. With
-the drawn row, whose SAE to Q is about twice as long, the error was 7.46 % at tt and
-10.52 % at ss_hot and 10.96 % at fs_hot, because the model's path deck then still took
-the row's delay from its own tile.
+the drawn row, whose SAE to Q is about twice as long, the error was 7.46 % at tt,
+10.52 % at ss_hot and 10.96 % at fs_hot. Why the drawn row widens the gap was not
+studied.
 
 Limitations
 -----------
