@@ -127,7 +127,7 @@ A clean-clone CI run of the first whole macro and a reading of its netlists, ben
      - Pre-trim offset sigma is about 10 mV, twice the budget, and the step runs from 2.2 to 4.6 mV across corners, leaving 6.7 mV residual at ff_hot.
      - serious
      - A sensitivity run found the input pair and the cross-coupled NMOS dominant. Input pair 6/0.75 um, cross-coupled NMOS 4/0.5 um, PMOS 1/0.26 um. The unit gives 1.05 mV a step at sf_cold to 2.33 mV at ff_hot. A half unit, switched on by TH from READY after calibration, centres the search.
-     - 30-seed single-tile Monte Carlo at tt: sigma 4.43 mV, worst 9.8 mV (``doc/failures/sense-offset-sigma.rst``). The ``trim`` testbench measures every position at every corner (rows ``trim_monotonic`` and ``trim_step_uniform``), and ``residual_offset`` holds the result. ``residual_offset`` is open: 5.12 mV at tt and 5.38 mV at ss_hot in the CI run, because the search sees a different offset from a read (``doc/failures/sa-cal-equaliser.rst``).
+     - 30-seed single-tile Monte Carlo at tt: sigma 4.43 mV, worst 9.8 mV (``doc/failures/sense-offset-sigma.rst``). The ``trim`` testbench measures every position at every corner (rows ``trim_monotonic`` and ``trim_step_uniform``), and ``residual_offset`` holds the result. ``residual_offset`` is met: at most 4.83 mV over 20 runs in the clean-clone CI run of a4e8122, after the 3 um read mux (``doc/failures/split-at-amplifier-inputs.rst``).
    * - V4
      - Five of 20 sense-row runs and the ff_hot macro run stop with a time step too small.
      - serious
@@ -137,7 +137,7 @@ A clean-clone CI run of the first whole macro and a reading of its netlists, ben
      - CI passes a small machine's limit: 268 CPU minutes before the drawn row, faults and model.
      - serious
      - The macro runs with the trapezoidal method and a 1 ns largest step (a fifth fewer iterations over its first 300 ns), and the sense tile went from 125 to 95 devices.
-     - Open. ``make test`` prints the CPU sum of the whole sign-off, recorded in the README with the run that made it, and still far above 180 CPU minutes. The sense-row testbench runs at trtol 30, about half its former CPU time with every figure within 0.13 mV, and a looser tolerance did not cut the macro's iterations (see ``doc/failures/macro-run-time.rst`` and ``doc/failures/sa-cal-run-time.rst``).
+     - Open. ``make test`` prints the CPU sum of the whole sign-off, recorded in the README with the run that made it: 570 CPU minutes in the clean-clone CI run of a4e8122, still far above 180 CPU minutes. The sense-row testbench runs at trtol 30, about half its former CPU time with every figure within 0.13 mV, and a looser tolerance did not cut the macro's iterations (see ``doc/failures/macro-run-time.rst`` and ``doc/failures/sa-cal-run-time.rst``).
    * - V6
      - A split ladder of 20, 10, 5, 4 and 3 mV reports an amplifier that fails at 10 mV as about 18 mV.
      - minor

@@ -19,29 +19,32 @@ The macro is designed at transistor level. Leaf cells are xschem schematics, the
 
 ## Results
 
-Every figure below is from the schematic (the sense row was not drawn yet) and comes from one run of `.ci/run` in a fresh clone of commit f4d5607 with an empty HOME, on 8 cores. The macro figures are the macro testbench's waveforms of that run. Its measurement then counted the first read after the warm reset as untoggled and so printed no access time, which was mended afterwards (`doc/failures/read-toggle-after-calibration.rst`), and the untoggled reads and access times below come from the mended measurement run again on the same waveforms. The sense-row figures are over all 20 runs (four mismatch samples of eight amplifiers at each corner). The run ended `SIGNOFF FAIL` on four rows: residual_offset and split_at_sae, which are now listed in `signoff/pending`, and access_time and read_toggle, which the mended measurement meets at every corner. Every other row was met or listed, and the planted trim fault was caught. A figure that misses its limit is listed in `signoff/pending` with its reason.
+Every figure below comes from one run of `.ci/run` in a fresh clone of commit a4e8122 with an empty HOME, on 8 cores. The macro, sense-row and model testbenches simulate the schematic sense row: the drawn row passes DRC and LVS, but its extracted netlist carries a systematic offset of about 11 mV, so it is listed in `signoff/pending` until it is redrawn (`doc/failures/sense-row-systematic-offset.rst`). The sense-row figures are over four mismatch samples of eight amplifiers at each corner. That run ended `SIGNOFF FAIL` on one item alone: `residual_offset` was still listed in `signoff/pending` and was met at every corner, so its row was removed afterwards. Every other row was met or listed, and both planted faults of `signoff/arnica.toml` (trim weighting, controller clock gate) and the layout fault of `signoff/sense_row.toml` were caught. A figure that misses its limit is listed in `signoff/pending` with its reason.
 
 | Figure | tt | ss_hot | ff_hot | sf_cold | fs_hot | Limit |
 |---|---|---|---|---|---|---|
 | Errors over the checkerboard, its inverse, a walking one and a warm reset | 0 | 0 | 0 | 0 | 0 | 0 |
-| Read access, CLK to the last Q (ns) | 1.62 | 2.57 | 1.29 | 1.95 | 2.12 | at most 4 |
+| Read access, CLK to the last Q (ns) | 1.62 | 2.58 | 1.31 | 1.98 | 2.14 | at most 4 |
 | Calibration, cycles from reset release to READY | 8 | 8 | 8 | 8 | 8 | at most 64 |
-| Supply current, alternating reads at 100 MHz (uA) | 357.4 | 309.8 | 439.6 | 301.9 | 330.7 | at most 250 at tt (not met) |
-| Standby current, clock stopped (uA) | 0.03 | 0.22 | 6.87 | 0.16 | 1.31 | at most 2 at ff_hot (stretch, not met) |
-| Nominal bitline split at SAE, largest (mV) | 121.8 | 93.7 | 113.1 | 81.6 | 110.4 | at most 150 |
-| Split at SAE on the amplifier inputs, least nominal (mV) | 35.8 | 28.7 | 22.0 | 34.2 | 27.5 | |
-| Same, derated to a 3-sigma weak cell (mV) | 31.0 | 23.9 | 20.0 | 27.6 | 23.6 | at least 25 (not met at three corners) |
-| Residual offset after trim, worst of the samples run (mV) | 5.12 | 5.38 | 5.46 | 5.44 | 4.21 | at most 5 (not met) |
-| Pre-trim offset, worst of the samples run (mV) | 13.0 | 13.6 | 21.5 | 13.6 | 12.8 | reported |
-| Trim range beyond the pre-trim offset, least (mV) | 6.6 | 2.3 | 5.1 | 2.3 | 2.0 | at least 0 |
-| Smallest forced split read correctly, worst (mV) | 5.6 | 5.9 | 8.2 | 5.9 | 4.8 | at most 20 |
+| Supply current, alternating reads at 100 MHz (uA) | 360.8 | 312.8 | 449.2 | 304.5 | 334.9 | at most 250 at tt (not met) |
+| Standby current, clock stopped (uA) | -0.46 | 0.13 | 7.01 | 0.06 | 1.14 | at most 2 at ff_hot (stretch, not met) |
+| Nominal bitline split at SAE, largest (mV) | 97.9 | 74.6 | 92.3 | 78.0 | 91.4 | at most 150 |
+| Split at SAE on the amplifier inputs, least nominal (mV) | 47.4 | 42.5 | 40.8 | 45.1 | 38.8 | |
+| Same, derated to a 3-sigma weak cell (mV) | 41.0 | 35.4 | 37.0 | 36.3 | 33.3 | at least 25 |
+| Residual offset after trim, worst of 4 samples (mV) | 4.28 | 3.48 | 4.83 | 3.46 | 4.36 | at most 5 |
+| Pre-trim offset, worst of 4 samples (mV) | 13.0 | 13.6 | 24.4 | 13.5 | 13.3 | reported |
+| Trim range beyond the pre-trim offset, least (mV) | 6.7 | 2.3 | 10.5 | 2.3 | 6.9 | at least 0 |
+| Smallest forced split read correctly, worst (mV) | 4.7 | 4.0 | 5.2 | 3.9 | 4.8 | at most 20 |
 | Read noise margin at 1.08 V, least of 20 samples (mV) | 220.4 | 212.7 | 172.4 | 255.2 | 166.4 | at least 120 |
 | Storage nodes near mid-supply at power-up | 0 | 0 | 0 | 0 | 0 | 0 |
-| Trim step in the sense-row testbench (mV) | 1.25 to 1.30 | 1.21 to 1.25 | 1.60 to 1.69 | 0.91 to 0.93 | 1.17 to 1.22 | |
+| Trim step, one amplifier (mV) | 1.53 | 1.34 | 2.32 | 1.05 | 1.53 | |
+| Largest trim step over the mean | 1.24 | 1.23 | 1.18 | 1.26 | 1.24 | at most 2 |
+| Model access time against the transistors (%) | 6.1 | 6.7 | 2.9 | 5.0 | 8.4 | at most 10 |
+| Offset left by a calibration at the other extreme, worst of 4 samples (mV) | 9.9 | 11.8 | 8.5 | | | at most 5 (stretch, not met) |
 
-The trim testbench (one amplifier, every position from -15.5 to +15.5 steps, TH high) measured a mean step of 1.53 mV at tt, 1.34 at ss_hot, 2.33 at ff_hot, 1.05 at sf_cold and 1.53 at fs_hot, with no position out of order and no step over 1.52 times the mean. A 30-seed single-tile Monte Carlo at tt gave a pre-trim offset sigma of 4.43 mV (`doc/failures/sense-offset-sigma.rst`). The corner crossings are in `doc/crossings.rst`.
+The standby figure at tt came out negative (-0.46 uA). Its averaging window at tt was not examined, so that figure is not a usable current. The controller's testbench and reset test report 0 failures and 0 unknown outputs. Through the kit's OpenROAD flow the controller routes with no violation, with setup and hold slack of 0.004 and 0.397 ns at the slow corner and 0.641 and 0.129 ns at the fast corner (`doc/controller_flow.rst`). The drawn sense row is 7,497 um2 (`doc/layout.rst`). The model prints no read-error probability yet (`doc/model.rst`). The corner crossings are in `doc/crossings.rst`, and the trim drift in `doc/trim_drift.rst`.
 
-Each macro run took 2,280 to 2,550 s of analysis time for its 200 cycles, and each sense-row run about 22 CPU minutes. The whole sign-off of that run, faults included, took 643 CPU minutes of user time (summed over every process by `make test`) and 89 minutes on 8 cores, far above the 180 CPU minutes that a 2-core CI machine allows, so it would not fit such a machine's 120 minutes.
+Each macro run took 2,528 to 2,754 s of analysis time for its 200 cycles, and each sense-row run 754 to 870 s. The whole sign-off of both configurations, faults included, took 570 CPU minutes of user time (summed over every process by `make test`) and 78 minutes on 8 cores. That is far above the 180 CPU minutes that a 2-core CI machine allows, so it would not fit such a machine's 120 minutes.
 
 ## Setting up and running
 
