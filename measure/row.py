@@ -4,6 +4,8 @@ import os
 import sys
 from pathlib import Path
 
+from measure import waveform
+
 DECISIONS = "row.txt"
 WAVES = "row_wave.txt"
 HEADER = ["amplifier", "decision", "expected", "q"]
@@ -64,52 +66,30 @@ def figures(vdd, rows):
 
 
 def read_waves(path):
-    """Time and named columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    """SAE and every Q from the row's wrdata file."""
     try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
-    if not lines:
-        raise MeasureError(f"{path} is empty")
-    names = [name.lower() for name in lines[0].split()]
-    try:
-        rows = [[float(word) for word in line.split()] for line in lines[1:] if line.strip()]
-    except ValueError:
-        raise MeasureError(f"{path} holds a line that is not numbers") from None
-    if not rows or any(len(row) != len(names) for row in rows):
-        raise MeasureError(f"{path} has no rows as wide as its header")
-    columns = {name: [row[i] for row in rows] for i, name in enumerate(names)}
-    for name in ["time", "v(sae)"] + [f"v(q{amp})" for amp in range(AMPLIFIERS)]:
-        if name not in columns:
+        waves = waveform.read(path)
+    except waveform.WaveformError as error:
+        raise MeasureError(str(error)) from None
+    for name in ["v(sae)"] + [f"v(q{amp})" for amp in range(AMPLIFIERS)]:
+        if name not in waves:
             raise MeasureError(f"{path} has no column {name}")
-    return columns
+    return waves
 
 
-def crossings(times, values, level):
-    """Times where values cross level, interpolated, with the direction (+1 rising, -1 falling)."""
-    found = []
-    for i in range(1, len(times)):
-        a, b = values[i - 1] - level, values[i] - level
-        if (a < 0 <= b) or (a >= 0 > b):
-            found.append((times[i - 1] + (times[i] - times[i - 1]) * a / (a - b), 1 if b >= 0 else -1))
-    return found
-
-
-def delay_figures(vdd, columns, judged=(1, 2)):
+def delay_figures(vdd, waves, judged=(1, 2)):
     """Slowest SAE to Q delay in ns over the judged reads, counting every Q that turns over
     while SAE is high; a Q that keeps its level there gives no delay."""
-    times = columns["time"]
-    edges = crossings(times, columns["v(sae)"], vdd / 2)
-    rises = [t for t, direction in edges if direction > 0]
-    falls = [t for t, direction in edges if direction < 0]
+    rises = waves.crossings("v(sae)", vdd / 2, "rise")
+    falls = waves.crossings("v(sae)", vdd / 2, "fall")
     if len(rises) <= max(judged):
         raise MeasureError(f"SAE rises {len(rises)} times, read {max(judged)} is judged")
     delays = []
     for read in judged:
         start = rises[read]
-        stop = min([t for t in falls if t > start], default=times[-1])
+        stop = min([t for t in falls if t > start], default=waves.time[-1])
         for amp in range(AMPLIFIERS):
-            turns = [t for t, _ in crossings(times, columns[f"v(q{amp})"], vdd / 2) if start < t < stop]
+            turns = [t for t in waves.crossings(f"v(q{amp})", vdd / 2) if start < t < stop]
             if turns:
                 delays.append(turns[0] - start)
     if not delays:
