@@ -5,7 +5,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 XSCHEM_NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all setup xschem netlists cosim layout test macro macro-mismatch crossings rules clean \
+.PHONY: all setup xschem netlists cosim layout test macro macro-mismatch crossings plots rules clean \
   ctrl-tb ctrl-tb-build ctrl-reset
 
 all: xschem netlists cosim layout
@@ -34,6 +34,10 @@ macro: all
 macro-mismatch: all
 	signoff sim signoff/arnica.toml macro --corner ss_hot --samples 2
 	signoff sim signoff/arnica.toml macro --corner fs_hot --samples 2
+
+# Draw the datasheet's plots from the last sign-off run of the macro.
+plots:
+	$(PYTHON) doc/plots.py build/signoff/arnica
 
 # Run each block's shortest testbench at the corner crossings (outside CI).
 crossings: all
