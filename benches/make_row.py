@@ -14,10 +14,24 @@ LOAD = "20f"       # on each Q
 SAMPLES = ("14.9n", "24.9n")
 TURNS = (("7n", "7.1n"), ("17n", "17.1n"))
 
+# Offset at code 0: each amplifier's split (INP minus INN) is found by bisection, all eight
+# at once, in short runs of two reads. The first read sets Q low with INN ahead by SET_SPLIT,
+# the second one is judged at the split under test, and Q read just before SAE falls.
+OFFSET_RANGE = 0.032   # V, the bisection starts between -OFFSET_RANGE and +OFFSET_RANGE
+OFFSET_STEPS = 7       # halvings: the bracket ends 2 * OFFSET_RANGE / 2**OFFSET_STEPS wide
+SET_SPLIT = -0.05      # V, the first read of each offset run
+OFFSET_STOP = "15n"
+OFFSET_SAMPLE = "14.9n"
+
 
 def expected(amp, decision):
     """Q of amplifier amp in judged decision 0 or 1, or -1 for the first read: even amplifiers see INP high first."""
     return (amp + decision + 1) % 2
+
+
+def split_param(amp, read):
+    """Name of the parameter that holds amplifier amp's split, INP minus INN, in read 0, 1 or 2."""
+    return f"s{amp}_{read}"
 
 
 lines = ["Sense row decisions at code 0",
@@ -27,6 +41,10 @@ lines = ["Sense row decisions at code 0",
          "",
          ".csparam vdd={vdd}",
          f".param split={SPLIT}",
+         "",
+         "* Each amplifier's split, INP minus INN, in each read; the offset runs change them",
+         ] + [f".param {split_param(amp, read)}={{{'' if expected(amp, read - 1) else '-'}split}}"
+              for amp in AMPS for read in range(3)] + [
          "",
          "* Supply of the row, apart from the drivers",
          "vrow vrow 0 {vdd}",
@@ -46,10 +64,10 @@ lines = ["Sense row decisions at code 0",
          "* The split turns over while SAE is low, between the two decisions.",
          ]
 
-# Input sources
+# Input sources: the side behind by the split drops below the supply
 for amp in AMPS:
-    for side, one in (("p", 1), ("n", 0)):
-        levels = ["{vdd}" if expected(amp, decision) == one else "{vdd-split}" for decision in (-1, 0, 1)]
+    for side, sign in (("p", "-"), ("n", "+")):
+        levels = [f"{{vdd-(abs({split_param(amp, read)}){sign}{split_param(amp, read)})/2}}" for read in range(3)]
         points = [f"0 {levels[0]}"]
         for (start, end), before, after in zip(TURNS, levels, levels[1:]):
             points.append(f"{start} {before} {end} {after}")
@@ -76,8 +94,30 @@ for decision, at in enumerate(SAMPLES):
 # SAE and every Q for the delay, which measure/row.py reads
 lines += ["set wr_singlescale", "set wr_vecnames",
           "wrdata row_wave.txt v(sae) " + " ".join(f"v(q{amp})" for amp in AMPS)]
+
+# Offset at code 0 by bisection, one run of two reads for each halving. Each run makes a new
+# plot and vectors stay in theirs, so the brackets are kept in control variables.
+lines += ["", "* Offset at code 0: bisect every amplifier's split at once"]
+for amp in AMPS:
+    lines += [f"alterparam {split_param(amp, 0)} = {SET_SPLIT}",
+              f"set lo{amp} = {-OFFSET_RANGE}", f"set hi{amp} = {OFFSET_RANGE}"]
+lines.append(f"repeat {OFFSET_STEPS}")
+for amp in AMPS:
+    lines += [f"  let mid{amp} = ($lo{amp} + $hi{amp}) / 2",
+              f'  set mid{amp} = "$&mid{amp}"',
+              f"  alterparam {split_param(amp, 1)} = $mid{amp}"]
+lines += ["  reset", f"  tran 10p {OFFSET_STOP} 0 50p"]
+for amp in AMPS:
+    lines += [f"  meas tran qo{amp} find v(q{amp}) at={OFFSET_SAMPLE}",
+              f"  if qo{amp} > vdd / 2",
+              f"    set hi{amp} = $mid{amp}",
+              "  else",
+              f"    set lo{amp} = $mid{amp}",
+              "  end"]
+lines += ["end", 'echo "amplifier low high" > row_offset.txt']
+lines += [f'echo "{amp} $lo{amp} $hi{amp}" >> row_offset.txt' for amp in AMPS]
 lines += ["rusage all", ".endc", "", ".end"]
 
 with open(sys.argv[1] if len(sys.argv) > 1 else "benches/row.sp", "w") as handle:
     handle.write("\n".join(lines) + "\n")
-print(f"wrote {len(AMPS) * len(SAMPLES)} judged decisions")
+print(f"wrote {len(AMPS) * len(SAMPLES)} judged decisions and {OFFSET_STEPS} offset runs")

@@ -16,6 +16,7 @@ set stack_gap 0.30
 set well_gap 0.80
 set band 3.2
 set row_pitch 0.52
+set dummy_width 0.5
 
 set m2_tracks {}
 for {set x [expr {$x_diff + 0.25}]} {$x + 0.10 <= $x_end + 1e-6} {set x [expr {$x + 0.41}]} {
@@ -46,6 +47,18 @@ array set side_Y {S Y O X OUT OUTP OTHER OUTM OB OPB QA QBI QB QI SIGN TSB
 # Pairs that change sides at the centre line, and nets that run straight across.
 # Each pair's tracks stand two apart, and the one between carries the crossing.
 set pairs {{S O m2} {OUT OTHER m2} {QA QB m2} {IN_S IN_O m4}}
+
+# Rows of each pair's crossing, keyed by its first net: the first net steps onto the spare
+# track at y1 and on to the other's track at y3, the second one jumps across at y2. With y2
+# at -y3, both nets run the same length on the track beside the next pair, one on either
+# side of the line. X and Y step farther out than OUTM and OUTP, so that X meets OUTP
+# and Y meets OUTM for the same length across the tracks between the two pairs.
+set h [expr {$row_pitch / 2.0}]
+set cross_rows [dict create \
+    S [list [expr {-7 * $h}] [expr {-5 * $h}] [expr {5 * $h}]] \
+    OUT [list [expr {-3 * $h}] [expr {-$h}] $h] \
+    QA [list [expr {-3 * $h}] [expr {-$h}] $h] \
+    IN_S [list [expr {-3 * $h}] [expr {-$h}] $h]]
 set through {TAIL TM0 TM1 TM2 TM3}
 set outer_exits {QPD QND QA SIGN}
 
@@ -53,7 +66,7 @@ set outer_exits {QPD QND QA SIGN}
 # {kind width islands regions gates}: regions name the source and drain nets
 # ("-" for a shared diffusion with no contact), gates are {net length}.
 # Dummies tie gate, source and drain to one net.
-proc half {} {
+proc half {side} {
     set list {}
 
     # input pair and tail, interdigitated with the other half, dummies at both ends
@@ -88,6 +101,11 @@ proc half {} {
     lappend list {n 0.3 1 {EN0 - VSS - EN1} {{SIGN 0.13} {TM0 0.13} {TM1 0.13} {SIGN 0.13}}}
     lappend list {n 0.3 1 {EN2 - VSS - EN3} {{SIGN 0.13} {TM2 0.13} {TM3 0.13} {SIGN 0.13}}}
     lappend list {n 0.3 1 {ENH - VSS} {{SIGN 0.13} {TH 0.13}}}
+
+    # A shorted dummy on S in the Y half, on VSS in the X half: it stands for the wire of the
+    # built-in offset's node, which the switch that is on in the X half hangs on X
+    set net [expr {$side eq "Y" ? "S" : "VSS"}]
+    lappend list [list n $::dummy_width 1 [list $net $net] [list [list $net 0.13]]]
     lappend list {tie p}
     lappend list {well n}
     lappend list {tie n}
@@ -98,13 +116,14 @@ proc half {} {
     foreach {bit islands} {0 1 1 2 2 4 3 4 3 4 H 1} {
         lappend list [list p 0.15 $islands [list CAP$bit S] [list [list EN$bit 0.13]]]
     }
-    lappend list {p 0.15 1 {OFF S} {{OFFGATE 0.13}}}
     lappend list {tie n}
-    lappend list {well p}
-    lappend list {tie p}
+    lappend list {p 0.15 1 {S OFF} {{OFFGATE 0.13}}}
 
-    # trim capacitors
-    lappend list {n 0.15 1 {VSS VSS VSS} {{OFF 0.13} {CAP0 0.13}}}
+    # trim capacitors, the built-in offset's first, across the well's edge from its switch
+    lappend list {well p}
+    lappend list {n 0.15 1 {VSS VSS} {{OFF 0.13}}}
+    lappend list {tie p}
+    lappend list {n 0.15 1 {VSS VSS} {{CAP0 0.13}}}
     lappend list {n 0.15 2 {VSS VSS} {{CAP1 0.13}}}
     lappend list {n 0.15 4 {VSS VSS VSS VSS} {{CAP2 0.13} {CAP3 0.13} {CAP3 0.13}}}
     lappend list {tie p}
@@ -452,7 +471,7 @@ proc draw_half {side} {
     set ::groups {}
     set ::rails {}
     set ::strips {}
-    set edge [place [half] [expr {-$band}]]
+    set edge [place [half $side] [expr {-$band}]]
 
     # Let nets leave at the centre line or at the outer edge
     set exits {}
@@ -478,11 +497,44 @@ proc draw_half {side} {
         }
     }
     set fixed {}
-    foreach net {S O OUT OTHER TAIL QB QA} index {0 2 3 5 6 7 9} { dict set fixed $net [lindex $::m2_tracks $index] }
+    # The Q driver's tracks (Q and QP in the Y half, VSS and VDD in the X half) run among the
+    # trim lines, away from S; the built-in offset's node runs on S's track below S
+    foreach net {S O OUT OTHER TAIL QB QA QND QPD OFF} index {0 2 3 5 6 7 9 5 3 0} { dict set fixed $net [lindex $::m2_tracks $index] }
     foreach net {IN_S IN_O TM0 TM1 TM2 TM3} index {1 3 5 6 7 8} { dict set fixed $net [lindex $::m4_tracks $index] }
     set tracks [route $exits $fixed $late]
+    shield $tracks
     set ::flip 0
     return [list $edge $tracks]
+}
+
+# A VSS wire on the TAIL track below TAIL, where OTHER and QB face each other across it:
+# without it the output couples to the latch node of the other side, whose state is the last
+# decision's. It reaches the nearest VSS rail in its span.
+proc shield {tracks} {
+    set x [lindex $::m2_tracks 6]
+    set top {}
+    set bottom {}
+    foreach track $tracks {
+        lassign $track net layer tx lo hi
+        if {$layer ne "m2"} continue
+        if {$net eq "TAIL" && abs($tx - $x) < 1e-6} { set top [expr {$lo - 0.21}] }
+        if {($net eq "OTHER" && abs($tx - [lindex $::m2_tracks 5]) < 1e-6) || ($net eq "QB" && abs($tx - [lindex $::m2_tracks 7]) < 1e-6)} {
+            lappend bottom $lo
+        }
+    }
+    set bottom [tcl::mathfunc::max {*}$bottom]
+    foreach track $tracks {
+        lassign $track net layer tx lo hi
+        if {$layer eq "m2" && abs($tx - $x) < 1e-6 && $hi < $top && $hi + 0.21 > $bottom} { set bottom [expr {$hi + 0.21}] }
+    }
+    set rail {}
+    foreach entry $::rails {
+        lassign $entry net y
+        if {$net eq "VSS" && $y > $bottom + 0.145 && $y < $top - 0.145} { set rail $y }
+    }
+    if {$rail eq ""} { error "no VSS rail in the shield's span [format %.2f $bottom] to [format %.2f $top] um" }
+    rect m2 [expr {$x - 0.1}] $bottom [expr {$x + 0.1}] $top
+    via via1 $x $rail
 }
 
 # Track of net that reaches y, from a list that route returned
@@ -514,19 +566,15 @@ proc draw_tile {} {
     foreach net [concat [join [lmap pair $pairs {lrange $pair 0 1}]] $through] {
         lappend used [lindex [track_at $tracks $net [expr {-$band}]] 1]
     }
-    set row 0
     foreach pair $pairs {
         lassign $pair a b layer
+        lassign [dict get $::cross_rows $a] y1 y2 y3
         set p [lindex [track_at $tracks $a [expr {-$band}]] 1]
         set q [lindex [track_at $tracks $b [expr {-$band}]] 1]
         set r [expr {($p + $q) / 2.0}]
         if {abs(abs($p - $q) - 0.82) > 1e-6 || [lsearch -real $used $r] >= 0} {
             error "the pair $a and $b needs one free track between its own at the centre line"
         }
-        set y1 [expr {-$band + 0.45 + $row * $row_pitch}]
-        set y2 [expr {$y1 + $row_pitch}]
-        set y3 [expr {$y2 + $row_pitch}]
-        incr row 3
         segment $layer $p [expr {-$band}] $y1
         jog $p $r $y1
         crossing_via $layer $p $y1

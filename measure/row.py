@@ -8,7 +8,10 @@ from measure import waveform
 
 DECISIONS = "row.txt"
 WAVES = "row_wave.txt"
+OFFSETS = "row_offset.txt"
 HEADER = ["amplifier", "decision", "expected", "q"]
+OFFSET_HEADER = ["amplifier", "low", "high"]
+OFFSET_RANGE = 0.032   # V, where benches/make_row.py starts the bisection
 AMPLIFIERS = 8
 RAIL = 0.1
 
@@ -97,6 +100,53 @@ def delay_figures(vdd, waves, judged=(1, 2)):
     return {"row_sae_to_q_ns": max(delays) * 1e9, "row_q_turns": len(delays)}
 
 
+def read_offsets(path):
+    """Each amplifier's bracket (low, high) in V on the split, INP minus INN, where Q turns over."""
+    try:
+        lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    if not lines or lines[0] != OFFSET_HEADER:
+        raise MeasureError(f"{path} has no column header")
+    brackets = {}
+    for line in lines[1:]:
+        try:
+            amp, low, high = int(line[0]), float(line[1]), float(line[2])
+        except (ValueError, IndexError):
+            raise MeasureError(f"{path} holds a line that is not three numbers") from None
+        if len(line) != 3 or not low < high or not (abs(low) <= 1 and abs(high) <= 1):
+            raise MeasureError(f"{path} holds a bracket that is not a low and a higher high: {' '.join(line)}")
+        if not 0 <= amp < AMPLIFIERS:
+            raise MeasureError(f"amplifier {amp} is out of range")
+        if amp in brackets:
+            raise MeasureError(f"amplifier {amp} is listed twice")
+        brackets[amp] = (low, high)
+    for amp in range(AMPLIFIERS):
+        if amp not in brackets:
+            raise MeasureError(f"no offset of amplifier {amp}")
+    return brackets
+
+
+def offset_figures(brackets, reach=OFFSET_RANGE):
+    """Each amplifier's offset in mV at code 0, the middle of its bracket, positive when INP must
+    lead; the largest magnitude; the spread over the row; and how many brackets stayed at an end
+    of the search (an offset beyond reach, counted at the end)."""
+    results = {}
+    offsets = []
+    stuck = 0
+    for amp in range(AMPLIFIERS):
+        low, high = brackets[amp]
+        if high >= reach - 1e-9 or low <= -reach + 1e-9:
+            stuck += 1
+        offset = (low + high) / 2 * 1e3
+        offsets.append(offset)
+        results[f"row_offset{amp}_mv"] = offset
+    results["row_offset_max_mv"] = max(abs(offset) for offset in offsets)
+    results["row_offset_spread_mv"] = max(offsets) - min(offsets)
+    results["row_offset_out_of_reach"] = stuck
+    return results
+
+
 def main(argv):
     folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
     print(f"reading {folder / DECISIONS}")
@@ -105,6 +155,8 @@ def main(argv):
         results = figures(vdd, rows)
         print(f"reading {folder / WAVES}")
         results.update(delay_figures(vdd, read_waves(folder / WAVES)))
+        print(f"reading {folder / OFFSETS}")
+        results.update(offset_figures(read_offsets(folder / OFFSETS)))
     except MeasureError as error:
         print(f"row: {error}", file=sys.stderr)
         return 1

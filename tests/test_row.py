@@ -108,3 +108,63 @@ def test_garbled_waveform_fails(tmp_path):
     (tmp_path / row.WAVES).write_text("\n".join(lines) + "\n")
     with pytest.raises(row.MeasureError, match="not numbers"):
         row.read_waves(tmp_path / row.WAVES)
+
+
+@pytest.mark.parametrize("case", ["row_offset.txt", "row_offset_reversed.txt"])
+def test_offsets_in_either_order(case):
+    print(f"measuring {case}")
+    figures = row.offset_figures(row.read_offsets(CASES / case))
+    print(f"  largest {figures['row_offset_max_mv']:.3f} mV, spread {figures['row_offset_spread_mv']:.3f} mV")
+    assert figures["row_offset_max_mv"] == pytest.approx(4.25, abs=1e-6)
+    assert figures["row_offset_spread_mv"] == pytest.approx(7.0, abs=1e-6)
+    assert figures["row_offset0_mv"] == pytest.approx(1.0, abs=1e-6)
+    assert figures["row_offset3_mv"] == pytest.approx(-4.25, abs=1e-6)
+    assert figures["row_offset7_mv"] == pytest.approx(2.75, abs=1e-6)
+    assert figures["row_offset_out_of_reach"] == 0
+
+
+def test_offset_at_the_end_of_the_search_counts(tmp_path):
+    print("moving amplifier 5's bracket to the top of the search")
+    lines = (CASES / "row_offset.txt").read_text().splitlines()
+    lines = [f"5 {row.OFFSET_RANGE - 0.0005} {row.OFFSET_RANGE}" if line.startswith("5 ") else line for line in lines]
+    (tmp_path / row.OFFSETS).write_text("\n".join(lines) + "\n")
+    figures = row.offset_figures(row.read_offsets(tmp_path / row.OFFSETS))
+    assert figures["row_offset_out_of_reach"] == 1
+    assert figures["row_offset_max_mv"] == pytest.approx(row.OFFSET_RANGE * 1e3 - 0.25, abs=1e-6)
+
+
+def test_garbled_offset_fails(tmp_path):
+    print("garbling one bracket")
+    lines = (CASES / "row_offset.txt").read_text().splitlines()
+    lines[4] = "3 -0.0045 x0.004"
+    (tmp_path / row.OFFSETS).write_text("\n".join(lines) + "\n")
+    with pytest.raises(row.MeasureError, match="not three numbers"):
+        row.read_offsets(tmp_path / row.OFFSETS)
+
+
+def test_inverted_bracket_fails(tmp_path):
+    print("swapping low and high of amplifier 2")
+    lines = (CASES / "row_offset.txt").read_text().splitlines()
+    lines[3] = "2 0.00125 0.00075"
+    (tmp_path / row.OFFSETS).write_text("\n".join(lines) + "\n")
+    with pytest.raises(row.MeasureError, match="higher high"):
+        row.read_offsets(tmp_path / row.OFFSETS)
+
+
+def test_missing_or_repeated_offset_fails(tmp_path):
+    lines = (CASES / "row_offset.txt").read_text().splitlines()
+    print("dropping amplifier 7")
+    (tmp_path / row.OFFSETS).write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(row.MeasureError, match="no offset of amplifier 7"):
+        row.read_offsets(tmp_path / row.OFFSETS)
+    print("listing amplifier 0 twice")
+    (tmp_path / row.OFFSETS).write_text("\n".join(lines + [lines[1]]) + "\n")
+    with pytest.raises(row.MeasureError, match="listed twice"):
+        row.read_offsets(tmp_path / row.OFFSETS)
+
+
+def test_offsets_without_header_fail(tmp_path):
+    lines = (CASES / "row_offset.txt").read_text().splitlines()
+    (tmp_path / row.OFFSETS).write_text("\n".join(lines[1:]) + "\n")
+    with pytest.raises(row.MeasureError, match="no column header"):
+        row.read_offsets(tmp_path / row.OFFSETS)

@@ -67,3 +67,18 @@ def write_waves(name, slow, order=range(8)):
 
 write_waves("row_wave.txt", slow=5)
 write_waves("row_wave_reversed.txt", slow=5, order=range(7, -1, -1))
+
+
+def write_offsets(name, order=range(8)):
+    # brackets 0.5 mV wide around +1 mV, apart from amplifier 3 around -4.25 mV (the largest
+    # magnitude) and amplifier 7 around +2.75 mV, as the bench's bisection prints them
+    middles = {amp: 1.0 for amp in range(8)}
+    middles.update({3: -4.25, 7: 2.75})
+    lines = ["amplifier low high"]
+    lines += [f"{amp} {(middles[amp] - 0.25) / 1e3:.6g} {(middles[amp] + 0.25) / 1e3:.6g}" for amp in order]
+    (HERE / name).write_text("\n".join(lines) + "\n")
+    print(f"wrote {name}")
+
+
+write_offsets("row_offset.txt")
+write_offsets("row_offset_reversed.txt", order=range(7, -1, -1))
