@@ -95,9 +95,10 @@ xprobe_d_pulldown probe_q_pulldown probe_g_pulldown 0 0 sg13_lv_nmos w=0.5u l=0.
 * Use KLU and the default relative tolerance: the macro's splits are tens of millivolts or more,
 * and the sense row's offsets are measured in the sense-row bench at a tighter tolerance.
 * Raise gmin to 1e-11 S, because with the default the first sense enable at ss_hot and ff_hot
-* stopped on a time step that was too small. The trapezoidal method took a fifth fewer
-* iterations than Gear over the first 300 ns at tt.
-.option reltol=1e-3 klu gmin=1e-11 method=trap
+* stopped on a time step that was too small. Keep Gear although the trapezoidal method takes
+* a fifth fewer iterations, because trapezoidal steps ring on the supply current and stopped
+* a run with mismatch.
+.option reltol=1e-3 klu gmin=1e-11 method=gear
 
 .control
 * Keep XSPICE from cutting the truncation tolerance to 1 for the controller's events.
