@@ -1,5 +1,6 @@
 """Error and noise model bench: block simulations at one corner, then the model's figures."""
 
+import json
 import math
 import os
 import pathlib
@@ -48,6 +49,26 @@ def pretrim_offset():
     return equations.pretrim_sigma(pairs)
 
 
+DECISION = re.compile(r"^decision\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+
+
+def trip_points(log, vdd):
+    """Trip point of each trim position from the 'decision position split level' lines of a log."""
+    groups = {}
+    for line in log.splitlines():
+        match = DECISION.match(line)
+        if match:
+            try:
+                position, split, level = (float(value) for value in match.groups())
+            except ValueError as error:
+                raise ValueError(f"unparsed decision line: {line.strip()}") from error
+            groups.setdefault(position, []).append((split, level))
+    missing = [position for _, position in decks.TRIM_CODES if position not in groups]
+    if missing:
+        raise ValueError(f"no decisions at trim positions {missing}")
+    return {position: equations.trip_point(decisions, vdd) for position, decisions in groups.items()}
+
+
 def noise_spectrum(path):
     table = np.genfromtxt(path)
     if table.ndim != 2 or table.shape[1] < 2 or len(table) < 10:
@@ -80,13 +101,19 @@ def main():
     enable_to_output = max(max(row[f"q{read}_{bit}"] for bit in range(8)) - row[f"sae{read}"]
                            for read in (1, 2))
 
-    # tile noise at its balanced point
-    tile = spice.run("tile", decks.tile(env), folder, ["noise_imbalance"])
-    if tile["noise_imbalance"] > 0.05 * vdd:
-        raise spice.SimulationError("the tile's noise operating point is not balanced")
+    # integration time and noise of the input pair
+    window = spice.run("integration", decks.integration(env), folder, ["t_integration", "v_integration"])
+    if not 0 < window["t_integration"] < enable_to_output:
+        raise spice.SimulationError("the tile's integration does not end before its output")
+    pair = spice.run("noise", decks.noise(env, window["v_integration"]), folder, ["i_pair", "g_m"])
     frequency, density = noise_spectrum(folder / "tile_noise.txt")
-    bandwidth = equations.integration_bandwidth(enable_to_output)
+    bandwidth = equations.integration_bandwidth(window["t_integration"])
     noise = equations.noise_sigma(frequency, density, bandwidth)
+
+    # trim step at the two positions either side of zero
+    spice.run("trim", decks.trim(env), folder, ["trim_done"])
+    trips = trip_points((folder / "trim.log").read_text(), vdd)
+    step = equations.adjacent_step(trips[-0.5], trips[0.5])
 
     # whole macro, transistors
     spice.run("macro_read", macro.deck(env), folder, ["macro_done"], limit_s=1800)
@@ -94,6 +121,8 @@ def main():
 
     # model figures
     pretrim = pretrim_offset()
+    wrong = equations.wrong_decision(step, noise)
+    log10_error = equations.log10_read_error(signal, step, noise, wrong)
     modelled = equations.access_time(path["t_clk_wl"], wordline_to_enable, enable_to_output)
     figures = {
         "i_read_ua": cell["i_read"] * 1e6,
@@ -104,13 +133,35 @@ def main():
         "t_sae_q_ns": enable_to_output * 1e9,
         "split_sae_mv": signal * 1e3,
         "sigma_pretrim_mv": pretrim * 1e3,
+        "t_integration_ps": window["t_integration"] * 1e12,
+        "g_m_ms": pair["g_m"] * 1e3,
         "sigma_noise_mv": noise * 1e3,
+        "trim_step_mv": step * 1e3,
+        "residual_bound_mv": step / 2 * 1e3,
+        "p_wrong_decision": wrong,
+        "log10_p_read_error": log10_error,
         "t_access_model_ns": modelled * 1e9,
         "t_access_transistors_ns": measured * 1e9,
         "t_access_err_pct": equations.error_pct(modelled, measured),
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    print(f"p_read_error = {equations.scientific(log10_error)}")
+
+    # parameters for the error-probability plot
+    parameters = {
+        "corner": env.get("SIGNOFF_CORNER", ""),
+        "vdd": vdd,
+        "i_read": cell["i_read"],
+        "i_leak": cell["i_leak"],
+        "c_bl": cell["c_bl"],
+        "t_wl_sae": wordline_to_enable,
+        "trim_step": step,
+        "sigma_noise": noise,
+        "sigma_pretrim": pretrim,
+        "p_wrong_decision": wrong,
+    }
+    (folder / "model.json").write_text(json.dumps(parameters, indent=2) + "\n")
     return 0
 
 

@@ -213,37 +213,160 @@ def sense(env, wordline_to_enable, signal, leak_signal):
     return "\n".join(lines) + "\n"
 
 
-def tile(env, bisections=9, span=0.08):
-    """One amplifier tile: .noise at its balanced point, and its offset at the trim range's ends.
+def tile_preamble(title, env):
+    """The schematic tile, because the extracted row carries no inner names to probe."""
+    return [preamble(title, env), f".include {ROOT}/build/xschem/sense_amp.spice", "",
+            "vdd vdd 0 {vdd}", ".csparam vdd={vdd}", ""]
 
-    The tile is the schematic, because the extracted row carries no inner names to probe.
+
+def integration(env):
+    """Integration time of the tile from SAE, inputs balanced at the supply, code 0 with TH high.
+
+    The integration ends when the common mode of the outputs has fallen by a tenth of
+    the supply, where the cross-coupled NMOS take over from the input pair.
     """
     half = float(env["SIGNOFF_VDD"]) / 2
-    lines = [preamble("arnica-sense model: amplifier tile noise and trim range", env),
-             f".include {ROOT}/build/xschem/sense_amp.spice", ""]
+    lines = tile_preamble("arnica-sense model: amplifier tile integration time", env)
     lines += [
-        "vdd vdd 0 {vdd}",
-        ".csparam vdd={vdd}",
+        "vinp inp 0 {vdd}",
+        "vinn inn 0 {vdd}",
+        "vsae sae 0 pulse(0 {vdd} 0.5n 50p 50p 3n 10n)",
+        "vth th 0 {vdd}",
+        "vts ts 0 0",
+        "vtm tm 0 0",
+        "xamp inp inn sae th ts tm tm tm tm q vdd 0 sense_amp",
+        "cq q 0 20f",
+        "",
+        ".control",
+        "tran 5p 3n 0 20p",
+        "let common = v(xamp.outp) + v(xamp.outm)",
+        f"meas tran sae_at when v(sae)={half:g} rise=1",
+        f"meas tran out_at when common={1.8 * 2 * half:g} fall=1",
+        "let window = out_at - sae_at",
+        "let middle = sae_at + window / 2",
+        "meas tran bias find v(xamp.x) at=$&middle",
+        'echo "t_integration = $&window"',
+        'echo "v_integration = $&bias"',
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def noise(env, bias):
+    """Input-referred noise of the input pair in its integration phase.
+
+    X, Y and the outputs are held by sources at the bias that X passes halfway through
+    the integration, and the difference of the currents into X and Y is the output, so
+    the density is that of the current which the integration sums, referred to the input
+    by the pair's transconductance.
+    """
+    lines = tile_preamble("arnica-sense model: amplifier tile noise in its integration phase", env)
+    lines += [
         "vinp inp 0 dc {vdd} ac 1",
-        "vinn inn 0 dc {vdd}",
+        "vinn inn 0 {vdd}",
         "vsae sae 0 {vdd}",
         "vth th 0 {vdd}",
         "vts ts 0 0",
         "vtm tm 0 0",
         "xamp inp inn sae th ts tm tm tm tm q vdd 0 sense_amp",
         "cq q 0 20f",
-        ".nodeset v(xamp.outp)={vdd/2} v(xamp.outm)={vdd/2}",
+        "",
+        "* hold the integrating nodes and the precharged outputs",
+        f"vx xamp.x 0 {bias:.6f}",
+        f"vy xamp.y 0 {bias:.6f}",
+        "vop xamp.outp 0 {vdd}",
+        "vom xamp.outm 0 {vdd}",
+        "hx sx 0 vx 1",
+        "hy sy 0 vy 1",
         "",
         ".control",
-        "* Balanced point with SAE high, the start of the latch's regeneration",
         "op",
-        "let imbalance = abs(v(xamp.outp) - v(xamp.outm))",
-        'echo "noise_imbalance = $&imbalance"',
-        "noise v(xamp.outp, xamp.outm) vinp dec 20 1e3 1e12",
+        "let pair = abs(i(vx))",
+        'echo "i_pair = $&pair"',
+        "ac lin 1 1e6 1e6",
+        "let gain = abs(v(sx) - v(sy))",
+        'echo "g_m = $&gain"',
+        "noise v(sx, sy) vinp dec 20 1e3 1e12",
         "setplot noise1",
         "wrdata tile_noise.txt inoise_spectrum",
         "setplot const",
         ".endc",
         ".end",
     ]
-    return "\n".join(lines)
+    return "\n".join(lines) + "\n"
+
+
+TRIM_CODES = ((0, -0.5), (1, 0.5))
+
+
+def trim(env, rounds=12, span=0.04):
+    """Offset of the tile at the two codes either side of zero, TH high, by bisection.
+
+    Each decision is a transient of its own from the reset state, with the inputs
+    pulled below the supply through 2 kOhm into 45 fF as the bitlines are.
+    """
+    lines = tile_preamble("arnica-sense model: amplifier tile trim step", env)
+    lines += [
+        "vsae sae_src 0 pulse(0 {vdd} 1.2n 50p 50p 3.8n 10n)",
+        "rsae sae_src sae_in 200",
+        "xsaeb sae_in sae_b vdd 0 inv",
+        "xsae0 sae_b sae vdd 0 inv",
+        "xsae1 sae_b sae vdd 0 inv",
+        "csae sae 0 10f",
+        "vinp inp_src 0 {vdd}",
+        "vinn inn_src 0 {vdd}",
+        "rinp inp_src inp 2k",
+        "rinn inn_src inn 2k",
+        "cinp inp 0 45f",
+        "cinn inn 0 45f",
+        "vth th 0 {vdd}",
+        "vts ts 0 0",
+        "vtm tm 0 0",
+        "xamp inp inn sae th ts tm tm tm tm q vdd 0 sense_amp",
+        "xload q 0 load_q load_qn vdd 0 dff",
+        "cq q 0 20f",
+        "",
+        ".control",
+        "option reltol=1e-4 method=gear",
+    ]
+    for sign, position in TRIM_CODES:
+        lines += [
+            f"alter vts dc = {sign} * vdd",
+            f"let low = {-span:g}",
+            f"let high = {span:g}",
+            "let round = 0",
+            f"while round < {rounds}",
+            "  let split = (low + high) / 2",
+            "  if split > 0",
+            "    alter vinp dc = vdd",
+            "    alter vinn dc = vdd - split",
+            "  else",
+            "    alter vinp dc = vdd + split",
+            "    alter vinn dc = vdd",
+            "  end",
+            "  tran 10p 5n 0 50p",
+            "  meas tran decision find v(q) at=4.9n",
+            f'  echo "decision {position} $&split $&decision"',
+            "  if decision > vdd / 2",
+            "    let high = split",
+            "  else",
+            "    let low = split",
+            "  end",
+            "  destroy all",
+            "  let round = round + 1",
+            "end",
+            "* read both ends of the bracket, so a decision that never turns is seen",
+        ]
+        for end in ("low", "high"):
+            lines += [
+                f"let split = {-span:g}" if end == "low" else f"let split = {span:g}",
+                f"alter vinp dc = vdd - {span if end == 'low' else 0:g}",
+                f"alter vinn dc = vdd - {span if end == 'high' else 0:g}",
+                "tran 10p 5n 0 50p",
+                "meas tran decision find v(q) at=4.9n",
+                f'echo "decision {position} $&split $&decision"',
+                "destroy all",
+            ]
+    lines += ['echo "trim_done = 1"', ".endc", ".end"]
+    return "\n".join(lines) + "\n"

@@ -59,6 +59,38 @@ def tail(x):
     return 0.5 * math.erfc(x / math.sqrt(2))
 
 
+def log10_tail(x):
+    """Base-10 logarithm of tail(x), also where tail(x) underflows a float."""
+    if x < 30:
+        return math.log10(tail(x))
+    # asymptotic series of the normal tail, exact to 1e-6 beyond 30 sigma
+    natural = -x * x / 2 - math.log(x * math.sqrt(2 * math.pi)) + math.log(1 - 1 / x**2 + 3 / x**4)
+    return natural / math.log(10)
+
+
+def log10_mean(logs):
+    """Base-10 logarithm of the mean of numbers given by their base-10 logarithms."""
+    logs = np.asarray(logs, dtype=float)
+    top = float(np.max(logs))
+    return top + math.log10(float(np.mean(10.0 ** (logs - top))))
+
+
+def tail_inverse(log10_probability):
+    """The x at which tail(x) is 10**log10_probability, for probabilities below one half."""
+    if not log10_probability < math.log10(0.5):
+        raise ValueError(f"probability 1e{log10_probability:g} is not below one half")
+    low, high = 0.0, 1.0
+    while log10_tail(high) > log10_probability:
+        high *= 2
+    for _ in range(200):
+        middle = (low + high) / 2
+        if log10_tail(middle) > log10_probability:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
 def wrong_decision(step, noise):
     """Probability that noise turns the last search decision, residual uniform over one step."""
     if noise <= 0:
@@ -67,17 +99,74 @@ def wrong_decision(step, noise):
     return float(np.mean([tail(distance / noise) for distance in points]))
 
 
-def read_error(signal, step, noise, wrong):
-    """Probability that offset after trim and noise exceed the split.
+def log10_read_error(signal, step, noise, wrong):
+    """Base-10 logarithm of the probability that offset after trim and noise exceed the split.
 
-    The residual is uniform over one step, shifted by one more step when the
-    last calibration decision went the wrong way.
+    The residual is uniform over one step, shifted by one more step against the
+    read when the last calibration decision went the wrong way.
     """
+    if not noise > 0:
+        raise ValueError(f"noise sigma {noise!r} is not positive")
+    if not 0 <= wrong <= 1:
+        raise ValueError(f"wrong-decision probability {wrong!r} is outside 0 to 1")
+
     def miss(shift):
         residual = np.linspace(-step / 2, step / 2, 401) + shift
-        return float(np.mean([tail((signal - offset) / noise) for offset in residual]))
+        return log10_mean([log10_tail((signal - offset) / noise) for offset in residual])
 
-    return (1 - wrong) * miss(0.0) + wrong * miss(step)
+    terms = []
+    if wrong < 1:
+        terms.append(math.log10(1 - wrong) + miss(0.0))
+    if wrong > 0:
+        terms.append(math.log10(wrong) + miss(step))
+    top = max(terms)
+    return top + math.log10(sum(10.0 ** (term - top) for term in terms))
+
+
+def read_error(signal, step, noise, wrong):
+    """Probability that offset after trim and noise exceed the split (0 where it underflows)."""
+    return 10.0 ** log10_read_error(signal, step, noise, wrong)
+
+
+def untrimmed_split(log10_probability, pretrim, noise):
+    """Split that gives the same read-error probability with the offset left untrimmed."""
+    return tail_inverse(log10_probability) * math.hypot(pretrim, noise)
+
+
+def scientific(log10_value, digits=3):
+    """A number given by its base-10 logarithm, written as mantissa and exponent."""
+    exponent = math.floor(log10_value)
+    mantissa = 10.0 ** (log10_value - exponent)
+    if round(mantissa, digits - 1) >= 10:
+        mantissa, exponent = mantissa / 10, exponent + 1
+    return f"{mantissa:.{digits - 1}f}e{exponent:+d}"
+
+
+def trip_point(decisions, vdd, rail=0.1):
+    """Split at which the decision turns from 0 to 1, midway between the highest 0 and the lowest 1.
+
+    decisions are (split, level) pairs; a level within rail times vdd of neither
+    supply is undecided.
+    """
+    zeros, ones = [], []
+    for split, level in decisions:
+        if rail * vdd < level < (1 - rail) * vdd:
+            raise ValueError(f"undecided at split {split * 1e3:.3f} mV ({level:.3f} V)")
+        (ones if level > vdd / 2 else zeros).append(split)
+    if not zeros or not ones:
+        raise ValueError("the decision never turns over")
+    if max(zeros) >= min(ones):
+        raise ValueError(f"decisions are not monotonic in the split (0 at {max(zeros) * 1e3:.3f} mV, "
+                         f"1 at {min(ones) * 1e3:.3f} mV)")
+    return (max(zeros) + min(ones)) / 2
+
+
+def adjacent_step(trip_below, trip_above):
+    """Trim step from the trip points of two adjacent positions, lower position first."""
+    step = trip_above - trip_below
+    if not step > 0:
+        raise ValueError(f"the trim moves the offset the wrong way ({step * 1e3:.3f} mV a step)")
+    return step
 
 
 def access_time(clock_to_wordline, wordline_to_enable, enable_to_output):

@@ -5,6 +5,7 @@ import math
 import numpy as np
 import pytest
 
+from model import __main__ as model_main
 from model import equations, macro, spice
 
 
@@ -52,18 +53,105 @@ def test_bandwidth():
     assert equations.integration_bandwidth(1e-9) == pytest.approx(5e8)
 
 
+def test_read_error_known_answers():
+    print("read error: a step of zero and no wrong decisions is the normal tail")
+    assert equations.read_error(0.003, 0.0, 0.001, 0.0) == pytest.approx(equations.tail(3.0), rel=1e-9)
+    assert equations.read_error(0.0, 0.0, 0.001, 0.0) == pytest.approx(0.5, rel=1e-9)
+    print("a residual uniform over 2 mV with a 1 mV noise at 3 mV split")
+    expected = float(np.mean([equations.tail(3.0 - r) for r in np.linspace(-1.0, 1.0, 401)]))
+    assert equations.read_error(0.003, 0.002, 0.001, 0.0) == pytest.approx(expected, rel=1e-6)
+    print("every last decision wrong shifts the residual by one step against the read")
+    shifted = float(np.mean([equations.tail(3.0 - 2.0 - r) for r in np.linspace(-1.0, 1.0, 401)]))
+    assert equations.read_error(0.003, 0.002, 0.001, 1.0) == pytest.approx(shifted, rel=1e-6)
+    half = equations.read_error(0.003, 0.002, 0.001, 0.5)
+    assert half == pytest.approx((expected + shifted) / 2, rel=1e-6)
+
+
 def test_read_error_falls_with_split():
-    print("read error against split, step and noise")
     small = equations.read_error(0.01, 0.002, 0.002, 0.0)
     large = equations.read_error(0.02, 0.002, 0.002, 0.0)
     assert large < small
-    assert equations.read_error(0.0, 0.002, 0.002, 0.0) == pytest.approx(0.5, abs=1e-6)
     assert equations.read_error(0.01, 0.002, 0.002, 1.0) > small
+
+
+def test_read_error_rejects_bad_terms():
+    with pytest.raises(ValueError):
+        equations.read_error(0.01, 0.002, 0.0, 0.0)
+    with pytest.raises(ValueError):
+        equations.read_error(0.01, 0.002, 0.001, 1.5)
+
+
+def test_log_tail_beyond_float():
+    print("log tail: matches erfc where it can, and goes on past underflow")
+    for x in (0.0, 1.0, 5.0, 29.0, 35.0):
+        assert equations.log10_tail(x) == pytest.approx(math.log10(equations.tail(x)), abs=1e-6)
+    assert equations.log10_tail(-2.0) == pytest.approx(math.log10(1 - equations.tail(2.0)))
+    print("tail(100) is 1.34e-2174")
+    assert equations.log10_tail(100.0) == pytest.approx(-2173.8715, abs=1e-3)
+    assert equations.log10_read_error(0.1, 0.001, 0.001, 0.0) < -2000
+
+
+def test_tail_inverse_and_untrimmed():
+    print("1e-6 lies 4.753 sigma out, and the untrimmed split scales with the root sum")
+    assert equations.tail_inverse(-6.0) == pytest.approx(4.753424, abs=1e-5)
+    assert equations.tail_inverse(math.log10(equations.tail(2.0))) == pytest.approx(2.0, abs=1e-9)
+    assert equations.untrimmed_split(-6.0, 0.003, 0.004) == pytest.approx(4.753424 * 0.005, rel=1e-5)
+    with pytest.raises(ValueError):
+        equations.tail_inverse(0.0)
+
+
+def test_scientific():
+    assert equations.scientific(-18273.53) == "2.95e-18274"
+    assert equations.scientific(-6.0) == "1.00e-6"
+    assert equations.scientific(math.log10(9.999)) == "1.00e+1"
+    assert float(equations.scientific(math.log10(4.2e-7))) == pytest.approx(4.2e-7)
 
 
 def test_wrong_decision():
     assert equations.wrong_decision(0.002, 0.0) == 0.0
     assert 0 < equations.wrong_decision(0.002, 0.0005) < equations.wrong_decision(0.002, 0.001) < 0.5
+    print("noise far above the step turns half the decisions")
+    assert equations.wrong_decision(0.002, 10.0) == pytest.approx(0.5, abs=1e-3)
+    print("a 2 mV step with 1 mV noise: the mean tail over 0 to 2 sigma")
+    expected = float(np.mean([equations.tail(x) for x in np.linspace(0.0, 2.0, 401)]))
+    assert equations.wrong_decision(0.002, 0.001) == pytest.approx(expected, rel=1e-9)
+
+
+def test_trip_point_both_orders():
+    print("trip point midway between the highest 0 and the lowest 1, in any order")
+    decisions = [(0.004, 1.2), (-0.004, 0.0), (0.001, 0.0), (0.002, 1.2), (0.0015, 1.19)]
+    assert equations.trip_point(decisions, 1.2) == pytest.approx(0.00125)
+    assert equations.trip_point(list(reversed(decisions)), 1.2) == pytest.approx(0.00125)
+
+
+def test_trip_point_rejects_bad_decisions():
+    with pytest.raises(ValueError):
+        equations.trip_point([(0.001, 0.0), (0.002, 0.6)], 1.2)
+    with pytest.raises(ValueError):
+        equations.trip_point([(0.001, 0.0), (0.002, 0.0)], 1.2)
+    with pytest.raises(ValueError):
+        equations.trip_point([(0.001, 1.2), (0.002, 0.0)], 1.2)
+
+
+def test_adjacent_step():
+    assert equations.adjacent_step(0.001, 0.0026) == pytest.approx(0.0016)
+    with pytest.raises(ValueError):
+        equations.adjacent_step(0.0026, 0.001)
+
+
+def test_trip_points_from_log():
+    print("trip points from decision lines among ngspice's own")
+    log = "\n".join([
+        "decision            =  2.3e-08",
+        "decision -0.5 0.002 1.2", "decision -0.5 0.0 2.3E-08", "decision -0.5 0.001 2.3E-08",
+        "decision 0.5 0.004 1.2", "decision 0.5 0.002 2.3E-08", "decision 0.5 0.003 1.2",
+    ])
+    trips = model_main.trip_points(log, 1.2)
+    assert trips == {-0.5: pytest.approx(0.0015), 0.5: pytest.approx(0.0025)}
+    with pytest.raises(ValueError):
+        model_main.trip_points("decision -0.5 0.002 1.2\ndecision -0.5 0.0 0.0\n", 1.2)
+    with pytest.raises(ValueError):
+        model_main.trip_points(log.replace("decision 0.5 0.003 1.2", "decision 0.5 0.003 $&decision"), 1.2)
 
 
 def test_access_and_error():
