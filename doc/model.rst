@@ -99,7 +99,7 @@ Inputs
      - the core at trim code 0 with READY high, word 1 read, 50 % points of CLK, WL0 and SAE
    * - t_SAE->Q
      - ``sense``
-     - the sense row (extracted, through its ``layout`` key) with its inputs falling by the
+     - the sense row that the configuration supplies (the schematic) with its inputs falling by the
        model's split over t_WL->SAE through 1 kOhm, SAE through the control block's
        inverter stage, a kit flip-flop and 20 fF on every Q; the later of two reads of
        opposite data, last of the eight outputs
@@ -254,7 +254,8 @@ corner, with the schematic sense row, gave:
 
 The offset sigma before trim is 6.31 mV at every corner, since it comes from the kit's
 mismatch coefficients and the device areas alone. At tt the white part of the noise density
-is 4.5 nV/sqrt(Hz), and 4kT / (g_m t_int) gives 0.27 mV, close to the integrated 0.25 mV.
+in ``tile_noise.txt`` is 4.5 nV/sqrt(Hz), and 4kT / (g_m t_int) gives 0.27 mV, close to the
+integrated 0.25 mV.
 A run took 7.7 minutes at tt on this machine while one other simulation ran, of which the
 short macro read took 4.9 minutes and the trim, integration and noise decks 15 seconds
 together. With
@@ -296,8 +297,7 @@ The planted fault ``access_width`` (``tests/faults/access_width.patch``) draws t
 device on the Q side of the bitcell with the pull-down's sizes, 0.5 um in place of
 0.2 um. It moves the model's read current. A run of the model at tt with the patch applied
 and ``make xschem netlists`` (``signoff sim signoff/arnica.toml model --corner tt --out
-build/signoff/fault_model_tt``, made before the trim, integration and noise decks were
-added, so it printed no read-error probability) gave:
+build/signoff/fault_model_tt``), against the run at tt above, gave:
 
 .. list-table::
    :header-rows: 1
@@ -317,10 +317,14 @@ added, so it printed no read-error probability) gave:
    * - Split at SAE, model (mV)
      - 144.9
      - 176.5
+   * - log10 ``p_read_error``
+     - -69,072
+     - -103,065
    * - ``t_access_err_pct``
      - 6.13
      - 4.09
 
+The tile figures (noise, trim step) do not change, because the tile holds no bitcell.
 No row of the model moves out of its limit, so the fault is caught by the short row
 ``read_snm`` instead. With the patch, ``signoff sim signoff/arnica.toml snm --corner fs_hot
 --samples 20`` gave a least read margin of 101.1 mV over the 20 samples against the

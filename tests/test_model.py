@@ -223,3 +223,19 @@ def test_macro_missing_column_fails(tmp_path):
     path.write_text("time v(clk)\n0 0\n")
     with pytest.raises(ValueError):
         macro.access(macro.read_table(path), 1.2)
+
+
+def test_plot_inputs(tmp_path):
+    print("plot: the trimmed split for 1e-6 with no step is 4.753 sigma, and a short record fails")
+    from model import plot
+    parameters = {"trim_step": 0.0, "sigma_noise": 0.001, "p_wrong_decision": 0.0}
+    assert plot.trimmed_split(-6.0, parameters) == pytest.approx(4.753424e-3, rel=1e-5)
+    wider = dict(parameters, trim_step=0.002)
+    assert plot.trimmed_split(-6.0, wider) > plot.trimmed_split(-6.0, parameters)
+    path = tmp_path / "model.json"
+    path.write_text('{"corner": "tt", "i_read": 6.5e-5}\n')
+    with pytest.raises(ValueError):
+        plot.load(path)
+    path.write_text("not json\n")
+    with pytest.raises(ValueError):
+        plot.load(path)
