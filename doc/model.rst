@@ -4,7 +4,8 @@ Error and noise model
 The model predicts the read access time of arnica-sense and the terms of its read-error
 probability from block simulations that it runs itself at each corner. It is the command
 testbench ``model`` (``python3 -m model``) and is judged by the row ``model_agreement``
-against a short read of the whole macro on transistors, made in the same run.
+against a short read of the whole macro on transistors, made in the same run. Its
+``p_read_error`` is held to 1e-6 by the stretch row ``model_error_probability``.
 
 You run it at one corner with::
 
