@@ -12,6 +12,9 @@ import numpy as np
 from . import decks, equations, macro, spice
 
 TILE_DEVICES = {"input": "XMINP", "latch_n": "XMXN", "latch_p": "XMXP"}
+WEAK_SIGMAS = (3, 10, 20)
+BITS = 8
+SMALLEST = -300
 MISMATCH = {"nmos": "sg13g2_lv_nmos_delvto_mm", "pmos": "sg13g2_lv_pmos_delvto_mm"}
 
 
@@ -49,6 +52,57 @@ def pretrim_offset():
     return equations.pretrim_sigma(pairs)
 
 
+def subcircuit(text, name):
+    """Device lines of one subcircuit of a netlist."""
+    lines, inside = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", name]:
+            inside = True
+        elif inside and words[:1] and words[0].lower().startswith(".ends"):
+            return lines
+        elif inside and words and not words[0].startswith(("*", "+")):
+            lines.append(line)
+    raise ValueError(f"subcircuit {name} not found")
+
+
+def read_devices(text):
+    """Sizes of the access device on BL and the pull-down of its storage node, from the bitcell."""
+    devices = []
+    for line in subcircuit(text, "bitcell"):
+        words = line.split()
+        if len(words) >= 6 and "nmos" in words[5]:
+            devices.append((words[0], words[1:4]))
+    access = [name for name, (drain, _, source) in devices if "BL" in (drain.upper(), source.upper())]
+    if len(access) != 1:
+        raise ValueError(f"the bitcell has {len(access)} NMOS on BL")
+    drain, _, source = dict(devices)[access[0]]
+    node = source if drain.upper() == "BL" else drain
+    pulldown = [name for name, (d, _, s) in devices
+                if {d.upper(), s.upper()} == {node.upper(), "VSS"}]
+    if len(pulldown) != 1:
+        raise ValueError(f"the bitcell has {len(pulldown)} NMOS from {node} to VSS")
+    body = "\n".join(subcircuit(text, "bitcell"))
+    return {"access": device_sizes(body, access[0]), "pulldown": device_sizes(body, pulldown[0])}
+
+
+def read_spread(cell, netlist):
+    """Slope of the read current (A/V) and threshold sigma of the access and pull-down devices."""
+    devices = {}
+    for role, (width, length, kind) in read_devices(netlist).items():
+        slope = equations.threshold_slope(cell[f"i_{role}_slow"], cell[f"i_{role}_fast"], decks.GATE_SHIFT)
+        devices[role] = (slope, equations.pelgrom_sigma(mismatch_coefficient(kind), width, length))
+    return devices
+
+
+def probability_lines(name, log10_value):
+    """Lines that print a probability as a plain float, 0.0 with a note where it underflows."""
+    if log10_value < SMALLEST:
+        return [f"{name} of {equations.scientific(log10_value)} is below the smallest double, printed as 0.0",
+                f"{name} = 0.0"]
+    return [f"{name} = {10.0 ** log10_value:.6g}"]
+
+
 DECISION = re.compile(r"^decision\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 
 
@@ -83,9 +137,23 @@ def main():
     spice.spiceinit(folder)
 
     # bitcell currents and bitline capacitance
-    cell = spice.run("cells", decks.cells(env), folder, ["i_read", "i_leak", "q_read", "q_leak", "c_bl"])
-    if cell["q_read"] > 0.3 * vdd or cell["q_leak"] > 0.3 * vdd:
+    shifted = [name for name, _, _ in decks.SHIFTED_CELLS]
+    cell = spice.run("cells", decks.cells(env), folder, ["i_read", "i_leak", "q_read", "q_leak", "c_bl"]
+                     + [f"i_{name}" for name in shifted] + [f"q_{name}" for name in shifted])
+    if any(cell[f"q_{name}"] > 0.3 * vdd for name in ["read", "leak"] + shifted):
         raise spice.SimulationError("a probed bitcell lost its stored 0")
+
+    # spread of the read current, and weak cells to see how far it stays linear
+    devices = read_spread(cell, pathlib.Path(env["SIGNOFF_NETLIST"]).read_text())
+    current_sigma = equations.read_current_sigma(devices.values())
+    zero_split = (cell["i_read"] - equations.UNSELECTED_CELLS * cell["i_leak"]) / current_sigma
+    depths = {f"weak{sigmas}": sigmas for sigmas in WEAK_SIGMAS}
+    depths["weak_zero_split"] = zero_split
+    weak = [(name, *equations.weak_shifts(devices.values(), sigmas)) for name, sigmas in depths.items()]
+    weak_cell = spice.run("weak", decks.weak_cells(env, weak), folder,
+                          [f"{kind}_{name}" for name, _, _ in weak for kind in ("i", "q")])
+    if any(weak_cell[f"q_{name}"] > 0.3 * vdd for name, _, _ in weak):
+        raise spice.SimulationError("a weak bitcell lost its stored 0")
 
     # clock to wordline and to SAE
     path = spice.run("path", decks.path(env), folder, ["t_clk_wl", "t_clk_sae"])
@@ -122,12 +190,20 @@ def main():
     # model figures
     pretrim = pretrim_offset()
     wrong = equations.wrong_decision(step, noise)
-    log10_error = equations.log10_read_error(signal, step, noise, wrong)
+    spread = equations.split_spread(wordline_to_enable, current_sigma, cell["c_bl"])
+    log10_nominal = equations.log10_read_error(signal, step, noise, wrong)
+    log10_cell = equations.log10_read_error(signal, step, noise, wrong, spread)
+    log10_error = equations.log10_any(log10_cell, BITS)
     modelled = equations.access_time(path["t_clk_wl"], wordline_to_enable, enable_to_output)
     figures = {
         "i_read_ua": cell["i_read"] * 1e6,
         "i_leak_pa": cell["i_leak"] * 1e12,
         "c_bl_ff": cell["c_bl"] * 1e15,
+        "slope_access_ua_per_v": devices["access"][0] * 1e6,
+        "slope_pulldown_ua_per_v": devices["pulldown"][0] * 1e6,
+        "sigma_vth_access_mv": devices["access"][1] * 1e3,
+        "sigma_vth_pulldown_mv": devices["pulldown"][1] * 1e3,
+        "i_read_sigma_pct": 100 * current_sigma / cell["i_read"],
         "t_clk_wl_ns": path["t_clk_wl"] * 1e9,
         "t_wl_sae_ns": wordline_to_enable * 1e9,
         "t_sae_q_ns": enable_to_output * 1e9,
@@ -139,14 +215,22 @@ def main():
         "trim_step_mv": step * 1e3,
         "residual_bound_mv": step / 2 * 1e3,
         "p_wrong_decision": wrong,
+        "sigma_split_mv": spread * 1e3,
+        "log10_p_nominal_cell": log10_nominal,
+        "log10_p_cell_error": log10_cell,
         "log10_p_read_error": log10_error,
         "t_access_model_ns": modelled * 1e9,
         "t_access_transistors_ns": measured * 1e9,
         "t_access_err_pct": equations.error_pct(modelled, measured),
     }
+    for name, sigmas in depths.items():
+        figures[f"i_{name}_pct"] = 100 * weak_cell[f"i_{name}"] / cell["i_read"]
+        figures[f"i_{name}_linear_pct"] = 100 * (1 - sigmas * current_sigma / cell["i_read"])
+    figures["zero_split_sigmas"] = zero_split
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    print(f"p_read_error = {equations.scientific(log10_error)}")
+    for line in probability_lines("p_read_error", log10_error):
+        print(line)
 
     # parameters for the error-probability plot
     parameters = {
@@ -160,6 +244,8 @@ def main():
         "sigma_noise": noise,
         "sigma_pretrim": pretrim,
         "p_wrong_decision": wrong,
+        "i_read_sigma": current_sigma,
+        "bits": BITS,
     }
     (folder / "model.json").write_text(json.dumps(parameters, indent=2) + "\n")
     return 0

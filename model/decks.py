@@ -34,8 +34,41 @@ def row_pins(inputs, trim="0"):
     return pins, trims, outputs
 
 
+GATE_SHIFT = 0.01
+SHIFTED_CELLS = (("access_slow", GATE_SHIFT, 0.0), ("access_fast", -GATE_SHIFT, 0.0),
+                 ("pulldown_slow", 0.0, GATE_SHIFT), ("pulldown_fast", 0.0, -GATE_SHIFT))
+
+
+def read_cell(name, access_shift=0.0, pulldown_shift=0.0):
+    """One bitcell holding 0 on its BL side, read from BL at the supply, its devices slowed by gate shifts.
+
+    The wordline is lowered to slow the access device. The cell supply, which is the
+    gate of the pull-down through the on pull-up, is lowered to slow the pull-down, and
+    BLB follows it so that the other access device carries no current.
+    """
+    supply = f"{{vdd - {pulldown_shift:.6g}}}" if pulldown_shift else "{vdd}"
+    return [
+        f"vbl_{name} bl_{name} 0 {{vdd}}",
+        f"vblb_{name} blb_{name} 0 {supply}",
+        f"vwl_{name} wl_{name} 0 {{vdd - {access_shift:.6g}}}",
+        f"vcell_{name} cell_{name} 0 {supply}",
+        f"x{name} bl_{name} blb_{name} wl_{name} cell_{name} 0 bitcell",
+        f".ic v(x{name}.q)=0 v(x{name}.qb)={supply}",
+    ]
+
+
+def read_cell_measures(name):
+    return [
+        f"meas tran i_{name} find i(vbl_{name}) at=2n",
+        f"meas tran q_{name} find v(x{name}.q) at=2n",
+        f"let i_{name} = -i_{name}",
+        f'echo "i_{name} = $&i_{name}"',
+        f'echo "q_{name} = $&q_{name}"',
+    ]
+
+
 def cells(env):
-    """Bitcell read current and leakage, and the read bitline's capacitance."""
+    """Bitcell read current and leakage, its sensitivity to the read devices, and the bitline's capacitance."""
     lines = [preamble("arnica-sense model: bitcell currents and bitline capacitance", env)]
     lines += ["vdd vdd 0 {vdd}", ""]
 
@@ -50,6 +83,11 @@ def cells(env):
         ".ic v(xread.q)=0 v(xread.qb)={vdd} v(xleak.q)=0 v(xleak.qb)={vdd}",
         "",
     ]
+
+    # read cells with the access or the pull-down device shifted either way
+    for name, access_shift, pulldown_shift in SHIFTED_CELLS:
+        lines += read_cell(name, access_shift, pulldown_shift)
+    lines += [""]
 
     # column 0 of bit 0 read through the mux into amplifier 0, precharge off
     bitlines = " ".join(["bl0 blb0 bl1 blb1"] + ["vdd vdd"] * 14)
@@ -80,12 +118,29 @@ def cells(env):
         'echo "i_leak = $&ileak"',
         'echo "q_read = $&qread"',
         'echo "q_leak = $&qleak"',
+    ]
+    for name, _, _ in SHIFTED_CELLS:
+        lines += read_cell_measures(name)
+    lines += [
         f"ac lin 1 {CAPACITANCE_HZ:g} {CAPACITANCE_HZ:g}",
         f"let cbl = abs(imag(i(vbl0))) / (2 * pi * {CAPACITANCE_HZ:g})",
         'echo "c_bl = $&cbl"',
         ".endc",
         ".end",
     ]
+    return "\n".join(lines) + "\n"
+
+
+def weak_cells(env, shifts):
+    """Read current of bitcells whose devices are slowed by (name, access shift, pull-down shift)."""
+    lines = [preamble("arnica-sense model: read current of weak bitcells", env)]
+    lines += ["vdd vdd 0 {vdd}", ""]
+    for name, access_shift, pulldown_shift in shifts:
+        lines += read_cell(name, access_shift, pulldown_shift)
+    lines += ["", ".control", "tran 10p 2n"]
+    for name, _, _ in shifts:
+        lines += read_cell_measures(name)
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

@@ -23,6 +23,32 @@ def pretrim_sigma(pairs):
     return math.sqrt(sum((sensitivity * math.sqrt(2) * sigma) ** 2 for sensitivity, sigma in pairs))
 
 
+def threshold_slope(current_slow, current_fast, shift):
+    """Fall of the read current per volt of threshold, from gate shifts of +shift (slow) and -shift (fast)."""
+    if not shift > 0:
+        raise ValueError(f"gate shift {shift!r} is not positive")
+    slope = (current_fast - current_slow) / (2 * shift)
+    if not slope > 0:
+        raise ValueError("the read current does not fall as the threshold rises")
+    return slope
+
+
+def read_current_sigma(devices):
+    """Sigma of the read current from (slope in A/V, threshold sigma) of each independent device."""
+    return math.sqrt(sum((slope * sigma) ** 2 for slope, sigma in devices))
+
+
+def split_spread(time, read_current_sigma, capacitance):
+    """Sigma of the split over the bitcells, from the spread of their read current."""
+    return read_current_sigma * time / capacitance
+
+
+def weak_shifts(devices, sigmas):
+    """Threshold shift of each device on the most probable way to a read current sigmas below nominal."""
+    total = read_current_sigma(devices)
+    return [sigmas * sigma * (slope * sigma) / total for slope, sigma in devices]
+
+
 def trim_step(offset_high, offset_low, steps=2 * TRIM_STEPS):
     """Mean trim step from the offsets at the two ends of the range."""
     return abs(offset_high - offset_low) / steps
@@ -99,20 +125,24 @@ def wrong_decision(step, noise):
     return float(np.mean([tail(distance / noise) for distance in points]))
 
 
-def log10_read_error(signal, step, noise, wrong):
-    """Base-10 logarithm of the probability that offset after trim and noise exceed the split.
+def log10_read_error(signal, step, noise, wrong, spread=0.0):
+    """Base-10 logarithm of the probability that offset after trim and noise exceed the split of a bitcell.
 
     The residual is uniform over one step, shifted by one more step against the
-    read when the last calibration decision went the wrong way.
+    read when the last calibration decision went the wrong way. The split of the
+    bitcell is normal with mean signal and sigma spread, so it adds to the noise.
     """
-    if not noise > 0:
-        raise ValueError(f"noise sigma {noise!r} is not positive")
+    if not noise >= 0 or not spread >= 0:
+        raise ValueError(f"noise {noise!r} or cell spread {spread!r} is negative")
+    total = math.hypot(noise, spread)
+    if not total > 0:
+        raise ValueError("neither noise nor cell spread is positive")
     if not 0 <= wrong <= 1:
         raise ValueError(f"wrong-decision probability {wrong!r} is outside 0 to 1")
 
     def miss(shift):
         residual = np.linspace(-step / 2, step / 2, 401) + shift
-        return log10_mean([log10_tail((signal - offset) / noise) for offset in residual])
+        return log10_mean([log10_tail((signal - offset) / total) for offset in residual])
 
     terms = []
     if wrong < 1:
@@ -123,14 +153,42 @@ def log10_read_error(signal, step, noise, wrong):
     return top + math.log10(sum(10.0 ** (term - top) for term in terms))
 
 
-def read_error(signal, step, noise, wrong):
-    """Probability that offset after trim and noise exceed the split (0 where it underflows)."""
-    return 10.0 ** log10_read_error(signal, step, noise, wrong)
+def read_error(signal, step, noise, wrong, spread=0.0):
+    """Probability that offset after trim and noise exceed the split of a bitcell (0 where it underflows)."""
+    return 10.0 ** log10_read_error(signal, step, noise, wrong, spread)
 
 
-def untrimmed_split(log10_probability, pretrim, noise):
-    """Split that gives the same read-error probability with the offset left untrimmed."""
-    return tail_inverse(log10_probability) * math.hypot(pretrim, noise)
+def log10_any(log10_probability, count):
+    """Base-10 logarithm of the probability that at least one of count independent events occurs."""
+    if not count >= 1 or not log10_probability <= 0:
+        raise ValueError(f"{count!r} events of probability 1e{log10_probability:g}")
+    probability = 10.0 ** log10_probability
+    if probability > 1e-12:
+        return math.log10(-math.expm1(count * math.log1p(-probability)))
+    # first order, exact to count * probability
+    return math.log10(count) + log10_probability
+
+
+def log10_each(log10_probability, count):
+    """Base-10 logarithm of the probability of each of count independent events, given that of any one."""
+    if not count >= 1 or not log10_probability < 0:
+        raise ValueError(f"{count!r} events with 1e{log10_probability:g} for any one")
+    probability = 10.0 ** log10_probability
+    if probability > 1e-12:
+        return math.log10(-math.expm1(math.log1p(-probability) / count))
+    return log10_probability - math.log10(count)
+
+
+def untrimmed_split(log10_probability, pretrim, noise, ratio=0.0):
+    """Split that gives the same read-error probability with the offset left untrimmed.
+
+    ratio is the cell spread over the split, both growing with the delay, so no split
+    is enough once the spread alone reaches the probability (infinity is returned).
+    """
+    x = tail_inverse(log10_probability)
+    if x * ratio >= 1:
+        return math.inf
+    return x * math.hypot(pretrim, noise) / math.sqrt(1 - (x * ratio) ** 2)
 
 
 def scientific(log10_value, digits=3):
