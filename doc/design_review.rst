@@ -131,7 +131,7 @@ A clean-clone CI run of the first whole macro and a reading of its netlists, ben
    * - V4
      - Five of 20 sense-row runs and the ff_hot macro run stop with a time step too small.
      - serious
-     - The power-up state of V7 removes the metastable start of the macro. The sense-row testbench runs at reltol 1e-4, under which its ramps stay monotonic.
+     - The power-up state of V7 removes the metastable start of the macro. The sense-row testbench runs at reltol 1e-4, under which its ramps stay monotonic. The macro integrates with Gear again, because trapezoidal steps rang on the supply current and stopped the ss_hot macro run with mismatch of sample 2 (``doc/failures/macro-trapezoidal-ringing.rst``).
      - Every row at every corner and sample in CI, where a stopped run fails its rows. The three sense-row samples that stopped before (ff_hot 2, fs_hot 1 and 3) ran to the end on the rebuilt testbench.
    * - V5
      - CI passes a small machine's limit: 268 CPU minutes before the drawn row, faults and model.

@@ -4,6 +4,8 @@ arnica-sense is a 256-bit synchronous SRAM macro (32 words of 8 bits) on IHP SG1
 
 The macro is designed at transistor level. Leaf cells are xschem schematics, the levels above them are SPICE netlists, the controller is synthesisable SystemVerilog, and everything is simulated in ngspice, with the controller running through d_cosim and Verilator.
 
+The datasheet is `doc/datasheet.rst`, with its plots drawn by `make plots` from the last sign-off run.
+
 ## Block diagram
 
 ```
@@ -64,7 +66,22 @@ make setup test
 
 `make setup` installs the Debian and Python packages that the build uses. CI runs `.ci/run`, which does the same and then prints the open items. `make test` also prints the CPU time of the whole sign-off, summed over every process.
 
-Runs outside CI are make targets: `make crossings` runs each block's shortest testbench at the corner crossings (results in `doc/crossings.rst`), and `make macro-mismatch` runs the macro with mismatch on every device at two seeds at ss_hot and fs_hot (not run yet). `make layout` draws the sense row and `make rules` checks it.
+Runs outside CI are make targets: `make crossings` runs each block's shortest testbench at the corner crossings (results in `doc/crossings.rst`), and `make macro-mismatch` runs the macro with mismatch on every device at two seeds at ss_hot and fs_hot. `make layout` draws the sense row and `make rules` checks it.
+
+### Macro with mismatch on every device
+
+`make macro-mismatch` was run once on commit f7234d8, when the macro deck still used the trapezoidal method. Each corner runs the nominal deck and samples 1 and 2.
+
+| Run | Result | Errors | Calibration cycles | Access (ns) | Least bitline split at SAE (mV) | Least split on the amplifier inputs (mV) | Supply current (uA) |
+|---|---|---|---|---|---|---|---|
+| ss_hot, nominal | measured | 0 | 8 | 2.58 | 59.8 | 42.5 | 312.8 |
+| ss_hot, sample 1 | measurement stopped | 0 | 8 | 2.60 | 50.7 | 35.2 | 314.4 |
+| ss_hot, sample 2 | run stopped at 22.4 ns | | | | | | |
+| fs_hot, nominal | measured | 0 | 8 | 2.14 | 61.4 | 38.8 | 334.9 |
+| fs_hot, sample 1 | measurement stopped | 0 | 8 | 2.16 | 51.9 | 32.7 | 336.5 |
+| fs_hot, sample 2 | measured | 0 | 8 | 2.17 | 53.4 | 33.0 | 335.7 |
+
+Two of the sampled runs ended with the measurement's error "read-current probes do not fall with a slower device". The three probe cells that derate the split to a 3-sigma weak cell carry their own mismatch in these runs, so their order is not fixed, and the derated split is not defined. The other figures of those two runs were read from their waveforms with the same measurement functions, leaving out the derating. The ss_hot run of sample 2 stopped on a time step that was too small, which the trapezoidal method caused (`doc/failures/macro-trapezoidal-ringing.rst`).
 
 ## Ports
 
