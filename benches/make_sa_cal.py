@@ -22,6 +22,8 @@ CALIBRATION_CYCLES = 8
 # Solver settings
 RELTOL = "1e-4"
 TRTOL = 30
+LOOSE_TRTOL = 100
+LOOSE_END = 0.2   # ns before the rise
 MAX_STEP = "1n"
 
 # Build the schedule, one (phase, split in mV) per cycle
@@ -217,12 +219,38 @@ nodes = ["vdd", "clk", "sae", "rst_n", "cal", "ready", "phase"] + [f"q{k}" for k
 a(f".option klu reltol={RELTOL}")
 a("")
 a(".control")
+a(f"* Stop the run at every clock fall and {LOOSE_END:g} ns before the next rise. Set these stops")
+a("* before the saves, so that they are breakpoints 1 to N in time order.")
+a("let cycle = 1")
+a(f"while cycle < {END}")
+a(f"let fall = {T}e-9 * cycle")
+a(f"let rise = fall + {T / 2 - LOOSE_END:g}e-9")
+a("stop when time > $&fall")
+a("stop when time > $&rise")
+a("let cycle = cycle + 1")
+a("end")
 L.extend(wrap("save", nodes))
 a("* Set trtol through xtrtol, since the XSPICE devices would cut it to 1")
 a("* At 30 SAE moves by less than 8 ps against trtol 7, and the splits read as SAE leaves")
 a("* ground by less than 0.2 mV. At 50 and above SAE moves by 12 ps or more.")
 a(f"set xtrtol={TRTOL}")
 a(f"tran 20p {ns(END * T)} 0 {MAX_STEP}")
+a("")
+a("* Loosen trtol from each fall to just before the next rise, where nothing is decided.")
+a("* Delete each stop once it has fired, because it stays true at every later point.")
+a("* stop at would not do, since it never fires in a batch run.")
+a("let number = 1")
+a(f"while number < {2 * (END - 1)}")
+a("delete $&number")
+a(f"set xtrtol={LOOSE_TRTOL}")
+a("resume")
+a("let number = number + 1")
+a("delete $&number")
+a(f"set xtrtol={TRTOL}")
+a("resume")
+a("let number = number + 1")
+a("end")
+a("")
 a("set wr_singlescale")
 a("set wr_vecnames")
 L.extend(wrap("wrdata sa_cal.txt", nodes))

@@ -302,3 +302,40 @@ Every ramp was monotonic, every decision and code was the same as in the tight r
 With the same testbench, ``signoff sim signoff/arnica.toml sa_cal --corner tt,ss_hot --samples 2`` ran all four runs to the end with every ramp monotonic, no undecided sample and no code mismatch. They took 52,709 to 53,253 iterations and 549 to 556 s at tt, and 49,792 to 49,939 iterations and 596 to 597 s at ss_hot. The kept testbench (attempt 3 with trtol 30) has about 11 % more load time an iteration than these runs, and the sense row is now the extracted one, so its time limit is 25 minutes.
 
 A run of the attempt 4 testbench took about 9.5 CPU minutes at trtol 30, half of its trtol 7 runs, and the kept testbench should take about 10.5, but still more than twice the 4 minutes that CI needs. The next steps are a coarser step control for the clock-fall window only, where nothing is decided, and fewer rejected points (a quarter of all points at every setting tried).
+
+8. The testbench now loosens trtol to 100 from each clock fall to 0.2 ns before the next rise, and keeps 30 elsewhere. Nothing is decided in that window, although the forced splits change at the fall and settle in it. The run is stopped at both ends of every window by ``stop when time > T``, and each stop is deleted before the run is resumed with the other ``xtrtol``. A stop of this kind stays true after its time and would stop every later point, and ``stop at`` does not stop a run made with ``ngspice -b``. The stops are set before the saves, so they are breakpoints 1 to 114 in time order.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Iterations
+     - Accepted points
+     - Rejected points
+     - CPU time
+   * - ff_hot nominal, trtol 30
+     - 48,072
+     - 8,857
+     - 2,624
+     - 677 s
+   * - ff_hot nominal, trtol 100 in the window
+     - 41,710
+     - 7,683
+     - 2,029
+     - 571 s
+   * - ff_hot sample 2, trtol 30
+     - 50,952
+     - 9,250
+     - 2,930
+     - 633 s
+   * - ff_hot sample 2, trtol 100 in the window
+     - 44,521
+     - 8,052
+     - 2,182
+     - 583 s
+
+The nominal runs were made with ``signoff sim signoff/arnica.toml sa_cal --corner ff_hot --samples 0 -j 1``, the first with the previous testbench. The windowed nominal run was made from a copy of that deck with ``ngspice -b`` and again through ``signoff sim`` with the testbench as committed, which gave the same iterations and points in 544 s. The sample 2 runs were made from copies of the nominal deck with the kit's mismatch libraries and seed 2, with ``ngspice -b``. Other simulations shared the machine, so the CPU time of one iteration varied from 12.4 to 14.1 ms between runs.
+
+Every code, the 8 calibration cycles and every decision in all 58 cycles were the same in both pairs of runs, and no sample was undecided. At sample 2 no figure of the measurement moved by more than 0.021 mV (residual 2.951 against 2.953 mV, pre-trim offset 11.509 against 11.505 mV), SAE moved by no more than 1.7 ps, and no split read as SAE leaves ground moved by more than 0.031 mV. The time from the trim lines to SAE moved from 3.823 to 3.807 ns. The nominal runs differed by no more than 0.003 mV in any split or offset, and by 4 ps in the time from the trim lines to SAE.
+
+The window cuts the iterations by an eighth, so a run takes 9 to 10 CPU minutes at ff_hot, still twice the 4 minutes that CI needs. The rejected points remain a fifth of all points.
