@@ -21,7 +21,7 @@ The first 300 ns of the macro deck at tt were run twice from the same folder. At
 Solver settings tried at tt
 ---------------------------
 
-The macro run still takes about 45 CPU minutes a corner (2,528 to 2,754 s, about 89,000 iterations) against the 20 that CI allows. The settings below were each tried on the first 530 ns of the deck at tt (52 cycles: reset, calibration, the 32 checkerboard writes and the first six reads). Each run was made from a copy of the deck with the stop time edited, with ``ngspice -b``, while other simulations shared the machine. The CPU time is the run's own analysis time, and two runs with the same iterations differed by 4 % in it. The figure columns give the largest change against the present settings (trap, trtol 7) of any access time, of any split at SAE on the bitlines and on the amplifier inputs, and of any SAE rise at half the supply.
+In the last CI run a macro run took about 45 CPU minutes a corner (2,528 to 2,754 s, about 89,000 iterations) against the 20 that CI allows. The settings below were each tried on the first 530 ns of the deck at tt (52 cycles: reset, calibration, the 32 checkerboard writes and the first six reads). Each run was made from a copy of the deck with the stop time edited, with ``ngspice -b``, while other simulations shared the machine. The CPU time is the run's own analysis time, and three runs with exactly the same iterations took 605 to 687 s, so only a change of the iterations counts. The figure columns give the largest change against the present settings (trap, trtol 7) of any access time, of any split at SAE on the bitlines and on the amplifier inputs, and of any SAE rise at half the supply.
 
 .. list-table::
    :header-rows: 1

@@ -323,6 +323,16 @@ A run of the attempt 4 testbench took about 9.5 CPU minutes at trtol 30, half of
      - 7,683
      - 2,029
      - 571 s
+   * - fs_hot nominal, trtol 30
+     - 46,693
+     - 8,385
+     - 2,744
+     - 651 s
+   * - fs_hot nominal, trtol 100 in the window
+     - 41,363
+     - 7,337
+     - 2,218
+     - 570 s
    * - ff_hot sample 2, trtol 30
      - 50,952
      - 9,250
@@ -334,8 +344,8 @@ A run of the attempt 4 testbench took about 9.5 CPU minutes at trtol 30, half of
      - 2,182
      - 583 s
 
-The nominal runs were made with ``signoff sim signoff/arnica.toml sa_cal --corner ff_hot --samples 0 -j 1``, the first with the previous testbench. The windowed nominal run was made from a copy of that deck with ``ngspice -b`` and again through ``signoff sim`` with the testbench as committed, which gave the same iterations and points in 544 s. The sample 2 runs were made from copies of the nominal deck with the kit's mismatch libraries and seed 2, with ``ngspice -b``. Other simulations shared the machine, so the CPU time of one iteration varied from 12.4 to 14.1 ms between runs.
+The ff_hot nominal runs were made with ``signoff sim signoff/arnica.toml sa_cal --corner ff_hot --samples 0 -j 1``, the first with the previous testbench. The windowed one was made from a copy of that deck with ``ngspice -b`` and again through ``signoff sim`` with the testbench as committed, which gave the same iterations and points in 544 s. The windowed fs_hot run was made with ``signoff sim`` (``--corner fs_hot``) and its reference from a copy of the same deck without the stops. The sample 2 runs were made from copies of the nominal deck with the kit's mismatch libraries and seed 2, with ``ngspice -b``. Other simulations shared the machine, so the CPU time of one iteration varied from 12.4 to 14.1 ms between runs.
 
-Every code, the 8 calibration cycles and every decision in all 58 cycles were the same in both pairs of runs, and no sample was undecided. At sample 2 no figure of the measurement moved by more than 0.021 mV (residual 2.951 against 2.953 mV, pre-trim offset 11.509 against 11.505 mV), SAE moved by no more than 1.7 ps, and no split read as SAE leaves ground moved by more than 0.031 mV. The time from the trim lines to SAE moved from 3.823 to 3.807 ns. The nominal runs differed by no more than 0.003 mV in any split or offset, and by 4 ps in the time from the trim lines to SAE.
+Every code, the 8 calibration cycles and every decision in all 58 cycles were the same in all three pairs of runs, and no sample was undecided. At sample 2 no figure of the measurement moved by more than 0.021 mV (residual 2.951 against 2.953 mV, pre-trim offset 11.509 against 11.505 mV), SAE moved by no more than 1.7 ps, and no split read as SAE leaves ground moved by more than 0.031 mV. The time from the trim lines to SAE moved from 3.823 to 3.807 ns. The ff_hot nominal runs differed by no more than 0.003 mV in any split or offset, and by 4 ps in the time from the trim lines to SAE. At fs_hot no figure moved by more than 0.018 mV (residual 0.702 against 0.701 mV), SAE by no more than 3 ps, a split read as SAE leaves ground by no more than 0.05 mV, and the time from the trim lines to SAE from 4.154 to 4.129 ns.
 
-The window cuts the iterations by an eighth, so a run takes 9 to 10 CPU minutes at ff_hot, still twice the 4 minutes that CI needs. The rejected points remain a fifth of all points.
+The window cuts the iterations by 11 to 13 %, so a run takes 9 to 10 CPU minutes, still twice the 4 minutes that CI needs. The rejected points remain a fifth of all points.
