@@ -104,3 +104,5 @@ Both runs at trtol 30 stopped 0.8 ns after the clock rise of a write cycle. In t
 Nine in ten accepted points of the present settings fall in the 2 ns after a clock edge. The first half of the cycle holds 1,996 and the second 1,847, most of them in the 1.5 ns after the fall, where the bitlines are precharged and the address and data inputs change. Each 100 ps edge of the bench's sources adds four points (10, 20, 30 and 40 ps), and a step of exactly 1 ns, the largest allowed, is taken 149 times.
 
 Raising trtol for the whole run either stopped the run or changed a read, and a looser trtol in the second half of the cycle saved a tenth of the iterations but moved the splits by more than 1 mV. The macro deck therefore keeps trap with trtol 7, and a whole run was not made again. A window must be made with ``stop when time > T`` and ``delete``, since ``stop at`` does not stop a run made with ``ngspice -b``, and an earlier windowed attempt that used it gave exactly the iterations of the plain run.
+
+The deck later returned to Gear with trtol 7, because the trapezoidal steps rang on the supply current and stopped a run with mismatch (see *Trapezoidal ringing in the macro testbench*). That costs about a fifth more iterations than the trapezoidal figures above.
