@@ -39,7 +39,7 @@ First round
      - An SAE delay padded for the untrimmed offset gives a 200 to 280 mV split, and a chain that does not copy the decoder path drifts against the wordline.
      - serious
      - The SAE chain copies the CLK-to-wordline path stage by stage and adds only the split delay.
-     - ``macro`` prints ``split_sae_mv`` and ``split_sae_weak_mv`` on every read. Still open: the split at SAE is 717 mV at tt and 595 to 681 mV at the other corners that ran (macro testbench in the CI run), far above the 30 to 100 mV budget, so the chain does not yet set SAE by the trimmed offset. The model that chooses the delay is not written yet.
+     - ``macro`` prints ``split_sae_mv``, ``split_sae_max_mv`` and ``split_sae_weak_mv`` on every read (rows ``split_at_sae`` and ``split_at_sae_max``). The nominal split at SAE is at most 97.9 mV and the 3-sigma weak split at least 33.3 mV over the five corners in the clean-clone CI run of a4e8122 (see V1). The model prints the read-error probability against the SAE delay, with and without trim (``doc/model.rst``).
    * - R6
      - CAL arriving mid-cycle lets the first write act before READY, and a CAL rise mid-write cuts the wordline.
      - minor
