@@ -77,11 +77,12 @@ Runs outside CI are make targets: `make crossings` runs each block's shortest te
 | ss_hot, nominal | measured | 0 | 8 | 2.58 | 59.8 | 42.5 | 312.8 |
 | ss_hot, sample 1 | measurement stopped | 0 | 8 | 2.60 | 50.7 | 35.2 | 314.4 |
 | ss_hot, sample 2 | run stopped at 22.4 ns | | | | | | |
+| ss_hot, sample 2, the same deck with Gear | measured | 0 | 8 | 2.54 | 58.3 | 43.1 | 305.4 |
 | fs_hot, nominal | measured | 0 | 8 | 2.14 | 61.4 | 38.8 | 334.9 |
 | fs_hot, sample 1 | measurement stopped | 0 | 8 | 2.16 | 51.9 | 32.7 | 336.5 |
 | fs_hot, sample 2 | measured | 0 | 8 | 2.17 | 53.4 | 33.0 | 335.7 |
 
-Two of the sampled runs ended with the measurement's error "read-current probes do not fall with a slower device". The three probe cells that derate the split to a 3-sigma weak cell carry their own mismatch in these runs, so their order is not fixed, and the derated split is not defined. The other figures of those two runs were read from their waveforms with the same measurement functions, leaving out the derating. The ss_hot run of sample 2 stopped on a time step that was too small, which the trapezoidal method caused (`doc/failures/macro-trapezoidal-ringing.rst`).
+Two of the sampled runs ended with the measurement's error "read-current probes do not fall with a slower device". The three probe cells that derate the split to a 3-sigma weak cell carry their own mismatch in these runs, so their order is not fixed, and the derated split is not defined. The other figures of those two runs were read from their waveforms with the same measurement functions, leaving out the derating. The ss_hot run of sample 2 stopped on a time step that was too small, which the trapezoidal method caused (`doc/failures/macro-trapezoidal-ringing.rst`). Its deck, with only the method changed to Gear and run alone with `ngspice -b`, ran to the end in 3,161 s (116,931 iterations), and the macro deck now uses Gear. The other five runs were not repeated with Gear.
 
 ## Ports
 
