@@ -23,10 +23,27 @@ SET_SPLIT = -0.05      # V, the first read of each offset run
 OFFSET_STOP = "15n"
 OFFSET_SAMPLE = "14.9n"
 
+# Trim step: each amplifier is set to its own code, a positive code with the sign line high,
+# and bisected again over a wider range. Codes either side of the carries into weight 8 and
+# weight 1 show a weight drawn out of proportion.
+TRIM_CODES = (-15, -8, -7, -1, 1, 7, 8, 15)
+TRIM_RANGE = 0.048     # V
+TRIM_STEPS = 9
+
 
 def expected(amp, decision):
     """Q of amplifier amp in judged decision 0 or 1, or -1 for the first read: even amplifiers see INP high first."""
     return (amp + decision + 1) % 2
+
+
+def trim_param(line):
+    """Name of the parameter that holds trim line TRIM<line> as 0 or 1."""
+    return f"t{line}"
+
+
+def trim_levels(code):
+    """Levels of an amplifier's five trim lines, magnitude bits 0 to 3 and then the sign."""
+    return [(abs(code) >> bit) & 1 for bit in range(4)] + [int(code > 0)]
 
 
 def split_param(amp, read):
@@ -55,10 +72,12 @@ lines = ["Sense row decisions at code 0",
          f"rsae sae_src sae_in {SOURCE}",
          "xsae sae sae_in vbench 0 sg13g2_buf_8",
          "",
-         "* Code 0: every trim line and TH low through a buffer",
+         "* Code 0: TH low through a buffer, every trim line low until the trim runs",
          "vlow low_src 0 0",
          f"rlow low_src low_in {SOURCE}",
          "xlow low low_in vbench 0 sg13g2_buf_2",
+         ] + [f".param {trim_param(line)}=0" for line in range(40)] + [
+         ] + [f"vtrim{line} trim{line} 0 {{{trim_param(line)}*vdd}}" for line in range(40)] + [
          "",
          "* Inputs: the high side at the supply, the other one split below it.",
          "* The split turns over while SAE is low, between the two decisions.",
@@ -77,7 +96,7 @@ for amp in AMPS:
 # Row and loads
 lines += ["", f"* Row, each Q loaded with {LOAD}"]
 lines.append("xrow " + " ".join(f"inp{amp} inn{amp}" for amp in AMPS))
-lines.append("+ sae low " + " ".join(["low"] * 40))
+lines.append("+ sae low " + " ".join(f"trim{line}" for line in range(40)))
 lines.append("+ " + " ".join(f"q{amp}" for amp in AMPS) + " vrow 0 sense_row")
 lines += [f"cq{amp} q{amp} 0 {LOAD}" for amp in AMPS]
 
@@ -116,8 +135,29 @@ for amp in AMPS:
               "  end"]
 lines += ["end", 'echo "amplifier low high" > row_offset.txt']
 lines += [f'echo "{amp} $lo{amp} $hi{amp}" >> row_offset.txt' for amp in AMPS]
+
+# Offset at each amplifier's own trim code, bisected the same way over the wider range
+lines += ["", "* Trim step: bisect again with each amplifier at its own code"]
+for amp, code in zip(AMPS, TRIM_CODES):
+    lines += [f"alterparam {trim_param(5 * amp + bit)} = {level}" for bit, level in enumerate(trim_levels(code))]
+    lines += [f"set lo{amp} = {-TRIM_RANGE}", f"set hi{amp} = {TRIM_RANGE}"]
+lines.append(f"repeat {TRIM_STEPS}")
+for amp in AMPS:
+    lines += [f"  let mid{amp} = ($lo{amp} + $hi{amp}) / 2",
+              f'  set mid{amp} = "$&mid{amp}"',
+              f"  alterparam {split_param(amp, 1)} = $mid{amp}"]
+lines += ["  reset", f"  tran 10p {OFFSET_STOP} 0 50p"]
+for amp in AMPS:
+    lines += [f"  meas tran qt{amp} find v(q{amp}) at={OFFSET_SAMPLE}",
+              f"  if qt{amp} > vdd / 2",
+              f"    set hi{amp} = $mid{amp}",
+              "  else",
+              f"    set lo{amp} = $mid{amp}",
+              "  end"]
+lines += ["end", 'echo "amplifier code low high" > row_trim.txt']
+lines += [f'echo "{amp} {code} $lo{amp} $hi{amp}" >> row_trim.txt' for amp, code in zip(AMPS, TRIM_CODES)]
 lines += ["rusage all", ".endc", "", ".end"]
 
 with open(sys.argv[1] if len(sys.argv) > 1 else "benches/row.sp", "w") as handle:
     handle.write("\n".join(lines) + "\n")
-print(f"wrote {len(AMPS) * len(SAMPLES)} judged decisions and {OFFSET_STEPS} offset runs")
+print(f"wrote {len(AMPS) * len(SAMPLES)} judged decisions, {OFFSET_STEPS} offset runs and {TRIM_STEPS} trim runs")

@@ -18,6 +18,14 @@ set band 3.2
 set row_pitch 0.52
 set dummy_width 0.5
 
+# Nets that join a switch's drain to its capacitor's gate with a short Metal1 link of their own
+set local_nets {CAP0 CAP1 CAP2 CAP3}
+
+# Metal1 plate on weight 8's drain, toward its capacitor, in um from the strip's centre. The
+# lower weights carry about 0.4 fF of link each outside their units, and without the plate the
+# code steps back from 7 to 8.
+set plates {CAP3 1.04}
+
 set m2_tracks {}
 for {set x [expr {$x_diff + 0.25}]} {$x + 0.10 <= $x_end + 1e-6} {set x [expr {$x + 0.41}]} {
     lappend m2_tracks $x
@@ -112,20 +120,30 @@ proc half {side} {
     lappend list {p 0.3 1 {VDD EN0 VDD EN1 VDD EN2 VDD EN3 VDD ENH VDD}
         {{SIGN 0.13} {TM0 0.13} {TM1 0.13} {SIGN 0.13} {SIGN 0.13} {TM2 0.13} {TM3 0.13} {SIGN 0.13} {SIGN 0.13} {TH 0.13}}}
 
-    # trim switches, one diffusion for each unit, and the built-in offset
-    foreach {bit islands} {0 1 1 2 2 4 3 4 3 4 H 1} {
-        lappend list [list p 0.15 $islands [list CAP$bit S] [list [list EN$bit 0.13]]]
-    }
+    # the half-step switch, then each trim switch with its drain at a well's edge and its
+    # capacitor just across it, one diffusion for each unit
+    lappend list {p 0.15 1 {CAPH S} {{ENH 0.13}}}
+    lappend list {p 0.15 1 {S CAP0} {{EN0 0.13}}}
+    lappend list {well p}
+    lappend list {n 0.15 1 {VSS VSS} {{CAP0 0.13}}}
+    lappend list {tie p}
+    lappend list {n 0.15 2 {VSS VSS} {{CAP1 0.13}}}
+    lappend list {well n}
+    lappend list {p 0.15 2 {CAP1 S} {{EN1 0.13}}}
     lappend list {tie n}
-    lappend list {p 0.15 1 {S OFF} {{OFFGATE 0.13}}}
+    lappend list {p 0.15 4 {S CAP2} {{EN2 0.13}}}
+    lappend list {well p}
+    lappend list {n 0.15 4 {VSS VSS} {{CAP2 0.13}}}
+    lappend list {tie p}
+    lappend list {n 0.15 8 {VSS VSS} {{CAP3 0.13}}}
+    lappend list {well n}
+    lappend list {p 0.15 8 {CAP3 S} {{EN3 0.13}}}
+    lappend list {tie n}
 
-    # trim capacitors, the built-in offset's first, across the well's edge from its switch
+    # the built-in offset, its capacitor across the well's edge from its switch
+    lappend list {p 0.15 1 {S OFF} {{OFFGATE 0.13}}}
     lappend list {well p}
     lappend list {n 0.15 1 {VSS VSS} {{OFF 0.13}}}
-    lappend list {tie p}
-    lappend list {n 0.15 1 {VSS VSS} {{CAP0 0.13}}}
-    lappend list {n 0.15 2 {VSS VSS} {{CAP1 0.13}}}
-    lappend list {n 0.15 4 {VSS VSS VSS VSS} {{CAP2 0.13} {CAP3 0.13} {CAP3 0.13}}}
     lappend list {tie p}
     return $list
 }
@@ -235,6 +253,10 @@ proc draw_stack {item y0} {
         rect pc [expr {$pad_x + 0.07}] [expr {$centre - 0.08}] [expr {$pad_x + 0.23}] [expr {$centre + 0.08}]
         rect m1 $pad_x [expr {$centre - 0.15}] [expr {$pad_x + 0.30}] [expr {$centre + 0.15}]
         set net [lindex $gates $i 0]
+        if {$net in $::local_nets} {
+            lappend ::local_gates [list $net $centre]
+            continue
+        }
         if {$i > 0 && [lindex $gates [expr {$i - 1}] 0] eq $net} {
             lset groups end 1 [concat [lindex $groups end 1] $centre]
         } else {
@@ -259,10 +281,38 @@ proc draw_stack {item y0} {
             rect $contact [expr {$left + 0.07}] [expr {$cy - 0.08}] [expr {$left + $wide - 0.07}] [expr {$cy + 0.08}]
         }
         set last [expr {$x_diff + ($islands - 1) * ($wide + 0.21) + $wide - 0.02}]
+        if {$net in $::local_nets} {
+            if {$i != 0 && $i != $count - 1} { error "the drain of $net must end its stack" }
+            rect m1 $x_diff [expr {$cy - 0.11}] [expr {max($last, $x_diff + 0.41)}] [expr {$cy + 0.11}]
+            lappend ::local_drains [list $net $cy [expr {$i == 0 ? -1 : 1}] [expr {max($last, $x_diff + 0.41)}]]
+            continue
+        }
         lappend strips [list $net $cy $last]
         lappend points [list $net $cy region]
     }
     return $top
+}
+
+# Join each local drain to its capacitor's gate pad: a bridge off the drain's strip on the side
+# away from the switch's gate, clear of that gate's pad, and a Metal1 line down the pad column.
+# A drain listed in plates also gets its plate.
+proc link {} {
+    global pad_x x_diff
+    foreach drain $::local_drains {
+        lassign $drain net cy dir right
+        if {[dict exists $::plates $net]} {
+            set edge [expr {$cy + $dir * [dict get $::plates $net]}]
+            rect m1 $x_diff [expr {min($cy, $edge)}] $right [expr {max($cy, $edge)}]
+        }
+        set gate [lsearch -inline -index 0 $::local_gates $net]
+        if {$gate eq ""} { error "no capacitor gate for $net" }
+        set gc [lindex $gate 1]
+        if {($gc - $cy) * $dir < 0} { error "the capacitor of $net lies on its switch's side" }
+        set near [expr {$cy + $dir * 0.045}]
+        set far [expr {$cy + $dir * 0.245}]
+        rect m1 [expr {$pad_x + 0.05}] [expr {min($near, $far)}] [expr {$x_diff + 0.2}] [expr {max($near, $far)}]
+        rect m1 [expr {$pad_x + 0.05}] [expr {min($far, $gc)}] [expr {$pad_x + 0.25}] [expr {max($far, $gc)}]
+    }
 }
 
 # Substrate or well tie row across the whole tile
@@ -323,9 +373,14 @@ proc span {lo hi} {
 }
 
 # Give each interval the first track that is free over it; fixed gives some keys their track
-proc assign {intervals tracks what {fixed {}}} {
+proc assign {intervals tracks what {fixed {}} {reserved {}}} {
     set busy {}
     foreach track $tracks { lappend busy {} }
+    foreach entry $reserved {
+        lassign $entry x lo hi
+        set t [lsearch -real $tracks $x]
+        if {$t >= 0} { lset busy $t [concat [lindex $busy $t] [list [list $lo $hi]]] }
+    }
     set result {}
     set pinned {}
     set loose {}
@@ -355,7 +410,7 @@ proc assign {intervals tracks what {fixed {}}} {
 # Route the points, groups and rails gathered by place. Points at exits
 # stretch tracks to the section's edges; fixed pins keys to tracks.
 # Returns {net layer x lo hi} for every track and lane.
-proc route {exits fixed {late {}}} {
+proc route {exits fixed {late {}} {reserved {}}} {
     global lanes pad_x pitch m2_tracks m4_tracks row_nets power_nets
     upvar #0 points points groups groups rails rails
     set drawn {}
@@ -430,7 +485,7 @@ proc route {exits fixed {late {}}} {
         }
     }
     foreach {layer spans tracks} [list m2 $m2_spans $m2_tracks m4 $m4_spans $m4_tracks] {
-        foreach entry [assign $spans $tracks $layer $fixed] {
+        foreach entry [assign $spans $tracks $layer $fixed [expr {$layer eq "m2" ? $reserved : {}}]] {
             lassign $entry key x lo hi
             set net [lindex $key 0]
             rect $layer [expr {$x - 0.1}] $lo [expr {$x + 0.1}] $hi
@@ -471,7 +526,10 @@ proc draw_half {side} {
     set ::groups {}
     set ::rails {}
     set ::strips {}
+    set ::local_drains {}
+    set ::local_gates {}
     set edge [place [half $side] [expr {-$band}]]
+    link
 
     # Let nets leave at the centre line or at the outer edge
     set exits {}
@@ -501,8 +559,10 @@ proc draw_half {side} {
     # trim lines, away from S; the built-in offset's node runs on S's track below S
     foreach net {S O OUT OTHER TAIL QB QA QND QPD OFF} index {0 2 3 5 6 7 9 5 3 0} { dict set fixed $net [lindex $::m2_tracks $index] }
     foreach net {IN_S IN_O TM0 TM1 TM2 TM3} index {1 3 5 6 7 8} { dict set fixed $net [lindex $::m4_tracks $index] }
-    set tracks [route $exits $fixed $late]
+    set reserved [list [guard_span]]
+    set tracks [route $exits $fixed $late $reserved]
     shield $tracks
+    guard $reserved
     set ::flip 0
     return [list $edge $tracks]
 }
@@ -535,6 +595,42 @@ proc shield {tracks} {
     if {$rail eq ""} { error "no VSS rail in the shield's span [format %.2f $bottom] to [format %.2f $top] um" }
     rect m2 [expr {$x - 0.1}] $bottom [expr {$x + 0.1}] $top
     via via1 $x $rail
+}
+
+# Span of the VSS wire beside S's track, from the first trim switch to the built-in
+# offset's node. The enable lines of the trim switches would run there otherwise, and their
+# coupling to S (6 fF) moves the offset with the sign line, which sets how hard each one is held.
+proc guard_span {} {
+    set top {}
+    set bottom {}
+    foreach group $::groups {
+        lassign $group net ys
+        foreach y $ys {
+            if {[string match EN? $net] && ($top eq "" || $y > $top)} { set top $y }
+        }
+    }
+    foreach point $::points {
+        lassign $point net y
+        if {$net in {S OFF} && ($bottom eq "" || $y < $bottom)} { set bottom $y }
+    }
+    return [list [lindex $::m2_tracks 1] [expr {$bottom - 0.45}] [expr {$top + 0.45}]]
+}
+
+# Draw the VSS wire on its reserved span and tie it to every VSS rail that it crosses
+proc guard {reserved} {
+    foreach entry $reserved {
+        lassign $entry x lo hi
+        set ties 0
+        foreach rail $::rails {
+            lassign $rail net y
+            if {$net eq "VSS" && $y > $lo + 0.145 && $y < $hi - 0.145} {
+                via via1 $x $y
+                incr ties
+            }
+        }
+        if {!$ties} { error "no VSS rail in the guard's span [format %.2f $lo] to [format %.2f $hi] um" }
+        rect m2 [expr {$x - 0.1}] $lo [expr {$x + 0.1}] $hi
+    }
 }
 
 # Track of net that reaches y, from a list that route returned

@@ -11,7 +11,10 @@ WAVES = "row_wave.txt"
 OFFSETS = "row_offset.txt"
 HEADER = ["amplifier", "decision", "expected", "q"]
 OFFSET_HEADER = ["amplifier", "low", "high"]
+TRIMS = "row_trim.txt"
 OFFSET_RANGE = 0.032   # V, where benches/make_row.py starts the bisection
+TRIM_HEADER = ["amplifier", "code", "low", "high"]
+TRIM_RANGE = 0.048     # V, where benches/make_row.py starts the trim bisection
 AMPLIFIERS = 8
 RAIL = 0.1
 
@@ -147,6 +150,64 @@ def offset_figures(brackets, reach=OFFSET_RANGE):
     return results
 
 
+def read_trims(path):
+    """Each amplifier's trim code and bracket (code, low, high), brackets in V."""
+    try:
+        lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    if not lines or lines[0] != TRIM_HEADER:
+        raise MeasureError(f"{path} has no column header")
+    trims = {}
+    for line in lines[1:]:
+        try:
+            amp, code, low, high = int(line[0]), int(line[1]), float(line[2]), float(line[3])
+        except (ValueError, IndexError):
+            raise MeasureError(f"{path} holds a line that is not four numbers") from None
+        if len(line) != 4 or not low < high or not (abs(low) <= 1 and abs(high) <= 1):
+            raise MeasureError(f"{path} holds a bracket that is not a low and a higher high: {' '.join(line)}")
+        if not 0 <= amp < AMPLIFIERS or not -15 <= code <= 15 or code == 0:
+            raise MeasureError(f"amplifier {amp} at code {code} is out of range")
+        if amp in trims:
+            raise MeasureError(f"amplifier {amp} is listed twice")
+        trims[amp] = (code, low, high)
+    if len(trims) < 2:
+        raise MeasureError(f"{path} holds fewer than two trim codes")
+    if len({code for code, _, _ in trims.values()}) != len(trims):
+        raise MeasureError(f"{path} sets two amplifiers to the same code")
+    return trims
+
+
+def trim_figures(trims, brackets, reach=TRIM_RANGE, reach0=OFFSET_RANGE):
+    """Trim step from each amplifier's offset at its own code less its offset at code 0.
+    The shifts, with 0 at code 0, are sorted by code; each interval between neighbouring codes
+    gives a step, its shift over its codes. The mean step is the whole span over its codes and
+    sets the direction; a step that does not go that way is non-monotonic, and the ratio is the
+    largest step over the mean."""
+    points = [(0, 0.0)]
+    stuck = 0
+    for amp, (code, low, high) in sorted(trims.items()):
+        if amp not in brackets:
+            raise MeasureError(f"no offset of amplifier {amp} at code 0")
+        low0, high0 = brackets[amp]
+        if high >= reach - 1e-9 or low <= -reach + 1e-9 or high0 >= reach0 - 1e-9 or low0 <= -reach0 + 1e-9:
+            stuck += 1
+        points.append((code, ((low + high) - (low0 + high0)) / 2 * 1e3))
+    points.sort()
+    span = points[-1][1] - points[0][1]
+    if span == 0:
+        raise MeasureError("the trim does not move the offset")
+    mean = span / (points[-1][0] - points[0][0])
+    steps = [(shift - last) / (code - code_last) / mean
+             for (code_last, last), (code, shift) in zip(points, points[1:])]
+    results = {f"row_trim_shift{code:+d}_mv": shift for code, shift in points if code}
+    results["row_trim_step_mv"] = abs(mean)
+    results["row_step_ratio"] = max(steps)
+    results["row_trim_nonmonotonic"] = sum(1 for step in steps if step <= 0)
+    results["row_trim_out_of_reach"] = stuck
+    return results
+
+
 def main(argv):
     folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
     print(f"reading {folder / DECISIONS}")
@@ -156,7 +217,10 @@ def main(argv):
         print(f"reading {folder / WAVES}")
         results.update(delay_figures(vdd, read_waves(folder / WAVES)))
         print(f"reading {folder / OFFSETS}")
-        results.update(offset_figures(read_offsets(folder / OFFSETS)))
+        brackets = read_offsets(folder / OFFSETS)
+        results.update(offset_figures(brackets))
+        print(f"reading {folder / TRIMS}")
+        results.update(trim_figures(read_trims(folder / TRIMS), brackets))
     except MeasureError as error:
         print(f"row: {error}", file=sys.stderr)
         return 1

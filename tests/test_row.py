@@ -168,3 +168,72 @@ def test_offsets_without_header_fail(tmp_path):
     (tmp_path / row.OFFSETS).write_text("\n".join(lines[1:]) + "\n")
     with pytest.raises(row.MeasureError, match="no column header"):
         row.read_offsets(tmp_path / row.OFFSETS)
+
+
+def trim(name):
+    print(f"measuring {name}")
+    return row.trim_figures(row.read_trims(CASES / name), row.read_offsets(CASES / "row_offset.txt"))
+
+
+def test_linear_trim_gives_its_step():
+    figures = trim("row_trim_linear.txt")
+    print(f"  step {figures['row_trim_step_mv']:.3f} mV, ratio {figures['row_step_ratio']:.3f}")
+    assert figures["row_trim_step_mv"] == pytest.approx(1.5, abs=1e-4)
+    assert figures["row_step_ratio"] == pytest.approx(1.0, abs=1e-4)
+    assert figures["row_trim_nonmonotonic"] == 0
+    assert figures["row_trim_out_of_reach"] == 0
+    assert figures["row_trim_shift+15_mv"] == pytest.approx(-22.5, abs=1e-4)
+    assert figures["row_trim_shift-1_mv"] == pytest.approx(1.5, abs=1e-4)
+
+
+@pytest.mark.parametrize("case", ["row_trim_heavy8.txt", "row_trim_heavy8_reversed.txt"])
+def test_heavy_weight8_gives_the_largest_step_in_either_order(case):
+    figures = trim(case)
+    print(f"  step {figures['row_trim_step_mv']:.3f} mV, ratio {figures['row_step_ratio']:.3f}")
+    assert figures["row_trim_step_mv"] == pytest.approx(1.7, abs=1e-4)
+    assert figures["row_step_ratio"] == pytest.approx(4.5 / 1.7, abs=1e-4)
+    assert figures["row_trim_nonmonotonic"] == 0
+
+
+def test_light_weight8_is_non_monotonic():
+    figures = trim("row_trim_light8.txt")
+    print(f"  step {figures['row_trim_step_mv']:.3f} mV, {figures['row_trim_nonmonotonic']} steps back")
+    assert figures["row_trim_step_mv"] == pytest.approx(1.3, abs=1e-4)
+    assert figures["row_trim_nonmonotonic"] == 2
+    assert figures["row_step_ratio"] == pytest.approx(1.5 / 1.3, abs=1e-4)
+
+
+def test_trim_bracket_at_the_end_of_reach_counts(tmp_path):
+    print("moving amplifier 0 to the end of the trim search")
+    lines = (CASES / "row_trim_linear.txt").read_text().splitlines()
+    lines[1] = f"0 -15 {row.TRIM_RANGE - 0.0001875} {row.TRIM_RANGE}"
+    (tmp_path / row.TRIMS).write_text("\n".join(lines) + "\n")
+    figures = row.trim_figures(row.read_trims(tmp_path / row.TRIMS), row.read_offsets(CASES / "row_offset.txt"))
+    assert figures["row_trim_out_of_reach"] == 1
+
+
+def test_trim_without_movement_fails(tmp_path):
+    print("giving every amplifier its offset at code 0")
+    lines = ["amplifier code low high"]
+    for amp, (low, high) in row.read_offsets(CASES / "row_offset.txt").items():
+        lines.append(f"{amp} {amp + 1} {low} {high}")
+    (tmp_path / row.TRIMS).write_text("\n".join(lines) + "\n")
+    with pytest.raises(row.MeasureError, match="does not move"):
+        row.trim_figures(row.read_trims(tmp_path / row.TRIMS), row.read_offsets(CASES / "row_offset.txt"))
+
+
+def test_garbled_or_doubled_trim_line_fails(tmp_path):
+    lines = (CASES / "row_trim_linear.txt").read_text().splitlines()
+    for bad, match in ((lines[:3] + ["4 1 0.001"], "not four numbers"),
+                       (lines + [lines[2]], "listed twice"),
+                       (lines[:2] + [lines[2].replace("-8", "-15")], "same code"),
+                       (lines[:2] + [lines[2].replace("-8", "0")], "out of range")):
+        print(f"expecting: {match}")
+        (tmp_path / row.TRIMS).write_text("\n".join(bad) + "\n")
+        with pytest.raises(row.MeasureError, match=match):
+            row.read_trims(tmp_path / row.TRIMS)
+
+
+def test_missing_trim_file_fails(tmp_path):
+    with pytest.raises(row.MeasureError, match="cannot read"):
+        row.read_trims(tmp_path / row.TRIMS)

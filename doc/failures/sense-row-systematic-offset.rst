@@ -173,4 +173,4 @@ Not done
 --------
 
 - The offset at ss_hot, 3.5 mV above the schematic at worst. A wire on Y in place of the dummy would follow the corners, but no track was free beside Y's own in the Y half.
-- ``signoff/arnica.toml`` still simulates the schematic row, and ``sense_row_extracted`` stays in ``signoff/pending``: every trim capacitor's node carries 6.5 to 6.9 fF of wire to its switch, against about 0.3 fF for one unit, so the drawn trim weights are not 1, 2, 4 and 8 (see Known limits in the layout note).
+- ``signoff/arnica.toml`` still simulates the schematic row, and ``sense_row_extracted`` stays in ``signoff/pending``. Every trim capacitor's node carried 6.5 to 6.9 fF of wire to its switch, against about 0.3 fF for one unit, so the drawn trim weights were not 1, 2, 4 and 8 (see Wire on the drawn trim capacitors).

@@ -82,3 +82,25 @@ def write_offsets(name, order=range(8)):
 
 write_offsets("row_offset.txt")
 write_offsets("row_offset_reversed.txt", order=range(7, -1, -1))
+
+
+def write_trims(name, weight8=0.0, order=range(8)):
+    # each amplifier at its own code, the offset moving 1.5 mV down for each code from its own
+    # offset at code 0 in row_offset.txt; weight8 (mV) makes the weight-8 unit heavier
+    middles = {amp: 1.0 for amp in range(8)}
+    middles.update({3: -4.25, 7: 2.75})
+    codes = (-15, -8, -7, -1, 1, 7, 8, 15)
+    lines = ["amplifier code low high"]
+    for amp in order:
+        code = codes[amp]
+        shift = -1.5 * code - (weight8 if abs(code) >= 8 else 0.0) * (1 if code > 0 else -1)
+        middle = middles[amp] + shift
+        lines.append(f"{amp} {code} {(middle - 0.09375) / 1e3:.6g} {(middle + 0.09375) / 1e3:.6g}")
+    (HERE / name).write_text("\n".join(lines) + "\n")
+    print(f"wrote {name}")
+
+
+write_trims("row_trim_linear.txt")
+write_trims("row_trim_heavy8.txt", weight8=3.0)
+write_trims("row_trim_heavy8_reversed.txt", weight8=3.0, order=range(7, -1, -1))
+write_trims("row_trim_light8.txt", weight8=-3.0)
