@@ -18,15 +18,19 @@ Not fixed. The testbench now reads with the macro's cycle of 10 ns and SAE high 
 
    * - Corner
      - Schematic
-     - Extracted row
+     - Extracted row as first drawn
+     - Extracted row, redrawn for offset and trim wire
    * - tt
      - 0.72 ns
      - 1.51 ns
+     - 1.18 ns
    * - ss_hot
      - 1.13 ns
      - 2.30 ns
+     - 1.95 ns
    * - ff_hot
      - 0.82 ns
      - 1.80 ns
+     - 1.30 ns
 
-The schematic figures come from ``signoff sim signoff/sense_row.toml row --corner C --schematic`` and the extracted ones from ``signoff run signoff/sense_row.toml``. A tile with the latch beside the core, or with less wiring on the output nodes, is the next step.
+The schematic figures come from ``signoff sim signoff/sense_row.toml row --corner C --schematic`` and the extracted ones from ``signoff run signoff/sense_row.toml`` (first drawing) and from ``signoff sim signoff/sense_row.toml row --corner C`` on the redrawn row (see *Systematic offset of the drawn sense row* and the note on the trim capacitors' wire). A tile with the latch beside the core, or with less wiring on the output nodes, is the next step. Until then the macro and the sense-row testbenches keep the schematic row.
