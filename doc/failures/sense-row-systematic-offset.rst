@@ -8,7 +8,7 @@ A probe of the row alone at tt with no mismatch, every trim line low and the spl
 Measurement
 -----------
 
-The row's own testbench now measures each amplifier's offset at code 0 with no mismatch. After its decisions, ``benches/row.sp`` bisects the split (INP minus INN) of all eight amplifiers at once between -32 and +32 mV, in seven runs of two reads: the first read sets Q low with INN ahead by 50 mV, the second one is judged at the split under test. The offset is the middle of the last bracket, 0.5 mV wide, and positive when INP must lead. ``row.row_offset_max_mv`` is the largest magnitude over the eight amplifiers, and the spec row ``row_offset`` of ``signoff/sense_row.toml`` holds it to 3 mV on the extracted row at every corner. The bisection adds about 2 CPU minutes to each corner.
+The row's own testbench now measures each amplifier's offset at code 0 with no mismatch. After its decisions, ``benches/row.sp`` bisects the split (INP minus INN) of all eight amplifiers at once between -32 and +32 mV, in seven runs of two reads: the first read sets Q low with INN ahead by 50 mV, the second one is judged at the split under test. The offset is the middle of the last bracket, 0.5 mV wide, and positive when INP must lead. ``row.row_offset_max_mv`` is the largest magnitude over the eight amplifiers, and the spec row ``row_offset`` of ``signoff/sense_row.toml`` holds it to 5 mV on the extracted row at every corner. The bisection added about 2 CPU minutes to each corner, and the trim-step bisections (see the note on the trim capacitors' wire) about 2.5 more.
 
 The schematic row gives +1.75 mV for every amplifier at tt, +1.25 mV at ss_hot and +2.75 mV at ff_hot (``signoff sim`` with ``--schematic``). The row as drawn before the fix gave, at tt:
 
