@@ -56,6 +56,13 @@ def deck(env):
     source = (decks.ROOT / "benches" / "macro.sp").read_text()
     body = source[source.index("* Supply the core"):source.index(".control")]
     body = "\n".join(line for line in body.splitlines() if not line.startswith(("rsrc_", "xdrv_", "vprobe", "vshift", "xprobe")))
+
+    # Integrate the short read with the trapezoidal method: with Gear it stopped on a time
+    # step that was too small at ff_hot (51 ns), and it has no stopped-clock window, where
+    # trapezoidal steps ring on the supply current.
+    body = body.replace("method=gear", "method=trap")
+    if "method=trap" not in body:
+        raise RuntimeError("the macro testbench sets no integration method")
     lines = [decks.preamble("arnica-sense model: short read of the whole macro", env), decks.stdcells()]
     lines += [decks.core_netlist(name) for name in ("arnica_core", "calibration") + decks.NETLISTS]
     lines += ["vdd vdd 0 {vdd}"]
