@@ -3,7 +3,7 @@ arnica-sense datasheet
 
 arnica-sense is a 256-bit synchronous single-port SRAM macro, 32 words of 8 bits, on IHP SG13G2. It is meant for automotive and industrial microcontrollers that keep a small table of trim values, keys or state close to the logic that uses them. A read or a write takes one cycle of a clock of up to 100 MHz from one supply of 1.08 to 1.32 V over -40 to 125 C.
 
-Each of the eight StrongARM sense amplifiers carries a signed 5-bit switched-load trim. After reset release a calibration controller trims all eight amplifiers in parallel, with every wordline off and the amplifier inputs equalised, and the macro is ready within 8 cycles. The sense-enable delay is therefore set by the offset left after trim (at most 5 mV) and not by the untrimmed spread, so a read fires its amplifiers on a split of 33 to 41 mV for a 3-sigma weak cell instead of waiting for a full bitline swing.
+Each of the eight StrongARM sense amplifiers carries a signed 5-bit switched-load trim. After reset release a calibration controller trims all eight amplifiers in parallel, with every wordline off and the amplifier inputs equalised, and the macro is ready within 8 cycles. The sense-enable delay is therefore set by the offset left after trim (at most 5 mV) and not by the untrimmed spread, so a read fires its amplifiers on a split of 37 to 51 mV for a 3-sigma weak cell instead of waiting for a full bitline swing.
 
 Block diagram
 -------------
@@ -87,7 +87,7 @@ The diagram is drawn, not simulated. The simulated read below comes from the mac
 Characteristics
 ---------------
 
-Every figure below comes from one run of ``.ci/run`` in a fresh clone of commit a4e8122 with an empty HOME. The source column says whether a figure is simulated on the schematic, on the extracted layout or predicted by the model. The macro and sense-row testbenches simulate the schematic sense row with estimated wire loads, because the drawn row's extracted netlist carries a systematic offset (*Systematic offset of the drawn sense row*). Sense-row figures are taken over 4 mismatch samples of 8 amplifiers at each corner, and the read noise margin over 20 samples of the cell.
+Every figure below comes from one run of ``.ci/run`` in a fresh clone of commit cdcf41a with an empty HOME, except the model's rows, which come from the run of commit cb44bfe. The source column says whether a figure is simulated on the schematic, on the extracted layout or predicted by the model. The macro and sense-row testbenches simulate the schematic sense row with estimated wire loads, because the extracted row has not yet been run in them. Sense-row figures are taken over 4 mismatch samples of 8 amplifiers at each corner, and the read noise margin over 20 samples of the cell.
 
 .. list-table::
    :header-rows: 1
@@ -109,11 +109,11 @@ Every figure below comes from one run of ``.ci/run`` in a fresh clone of commit 
      - 0
      - schematic
    * - Read access, CLK to the last Q (ns)
-     - 1.62
-     - 2.58
-     - 1.31
-     - 1.98
-     - 2.14
+     - 1.56
+     - 2.51
+     - 1.27
+     - 1.92
+     - 2.05
      - at most 4
      - schematic
    * - Calibration, cycles from reset release to READY
@@ -125,35 +125,35 @@ Every figure below comes from one run of ``.ci/run`` in a fresh clone of commit 
      - at most 64
      - schematic and controller
    * - Supply current, alternating reads at 100 MHz (uA)
-     - 360.8
-     - 312.8
-     - 449.2
-     - 304.5
-     - 334.9
+     - 350.3
+     - 304.3
+     - 433.5
+     - 299.8
+     - 326.2
      - at most 250 at tt, not met
      - schematic
    * - Standby current, clock stopped (uA)
-     - not usable
-     - 0.13
-     - 7.01
-     - 0.06
-     - 1.14
+     - 0.11
+     - 0.19
+     - 6.70
+     - 0.04
+     - 1.16
      - at most 2 at ff_hot, stretch, not met
      - schematic
    * - Bitline split at SAE, nominal cell, largest (mV)
-     - 97.9
-     - 74.6
-     - 92.3
-     - 78.0
-     - 91.4
+     - 95.4
+     - 76.7
+     - 90.1
+     - 72.0
+     - 84.8
      - at most 150
      - schematic
    * - Split at SAE, 3-sigma weak cell, least (mV)
-     - 41.0
-     - 35.4
-     - 37.0
-     - 36.3
-     - 33.3
+     - 50.7
+     - 39.0
+     - 38.3
+     - 37.4
+     - 45.6
      - at least 25
      - schematic
    * - Offset before trim, worst (mV)
@@ -166,9 +166,9 @@ Every figure below comes from one run of ``.ci/run`` in a fresh clone of commit 
      - schematic
    * - Offset after calibration, worst (mV)
      - 4.28
-     - 3.48
-     - 4.83
-     - 3.46
+     - 3.47
+     - 4.82
+     - 3.45
      - 4.36
      - at most 5
      - schematic
@@ -204,8 +204,14 @@ Every figure below comes from one run of ``.ci/run`` in a fresh clone of commit 
      - 8.4
      - at most 10
      - model and schematic
-
-The standby current at tt printed -0.46 uA. Its averaging window at tt has not been examined, so it is not a usable figure.
+   * - Read-error probability of a word at the design's SAE delay
+     - 1.5e-107
+     - 7.1e-70
+     - 1.6e-214
+     - 4.8e-53
+     - 8.1e-99
+     - below 1e-6, stretch
+     - model
 
 The offsets of every amplifier before and after calibration:
 
@@ -217,6 +223,14 @@ The read noise margin of the cell with the least margin at tt and at the worst c
 .. image:: butterfly.png
    :width: 70 %
 
+Read-error probability
+----------------------
+
+The error model (*Error and noise model*) predicts the probability that a read of a word fails against the delay from the wordline to SAE. It takes the cell's read current and its spread, the bitline capacitance and leakage, the residual offset after trim, the chance that noise turned the last search decision, and the latch noise, all from block simulations at each corner. The latch noise is an estimate from ``.noise``, because ngspice has no periodic noise analysis. The curves below come from the model's own runs at each corner (``signoff sim signoff/arnica.toml model --corner C``, listed in *Error and noise model*), whose figures equal those of the CI run named above. With trim, a probability of 1e-6 is reached at a split of 2.7 to 5.1 mV, 2 to 4 ps after the wordline. Without trim the same probability needs 33 to 35 mV. At the delay that the SAE chain gives, the model predicts 1.6e-214 (ff_hot) to 4.8e-53 (sf_cold) for a word read, so the stretch goal of 1e-6 is met with a wide margin. Such small figures only say that the design's split lies far beyond every modelled spread. The model leaves out the kickback and the spread of leakage and bitline capacitance.
+
+.. image:: error_probability.png
+   :width: 80 %
+
 Calibration controller
 ----------------------
 
@@ -225,7 +239,7 @@ The controller is synthesisable SystemVerilog (``rtl/arnica_cal.sv``) and runs o
 Layout
 ------
 
-The sense row is drawn: eight tiles of 6.0 by 147.5 um at the column pitch, 7,497 um2 in all. It passes the PDK's DRC with no error and matches the schematic in LVS. The array, the periphery and the controller are not drawn.
+The sense row is drawn: eight tiles of 6.0 by 157.5 um at the column pitch, 8,002 um2 in all. It passes the PDK's DRC with no error and matches the schematic in LVS. Its extracted netlist, simulated alone at tt, ss_hot and ff_hot, makes every decision right, turns over at code 0 within 1.75 to 4.75 mV (the schematic's built-in offset is 1.25 to 2.75 mV) and steps its trim monotonically, with the largest step at most 1.44 times the mean. It takes 1.18 to 1.95 ns from SAE to Q, against 0.72 to 1.13 ns for the schematic. The array, the periphery and the controller are not drawn.
 
 .. image:: sense_row.png
    :width: 20 %
@@ -235,9 +249,10 @@ What is not met or not run
 
 - The supply current at tt is 360.8 uA against 250 uA. The eight amplifiers alone draw 258 to 277 uA at 100 MHz (*Supply current over the limit at tt*).
 - The standby current at ff_hot is 7.0 uA against the stretch goal of 2 uA.
-- The extracted sense row is not used in the macro and calibration figures above, because its systematic offset is not yet removed.
-- The model does not yet print a read-error probability, so the stretch goal of 1e-6 is not judged.
-- The macro has not been run with mismatch on every device in CI. Two seeds at ss_hot and fs_hot are a separate run (see the README).
+- The extracted sense row has not been run in the macro and calibration testbenches, so the figures above are on the schematic row. The drawn row is 1.7 times slower from SAE to Q.
+- The calibration at one extreme of supply and temperature leaves up to 11.8 mV at the other, against the stretch goal of 5 mV. Recalibrate after such a change.
+- The macro runs without mismatch in CI. With mismatch on every device at two seeds at ss_hot and fs_hot (outside CI, see the README) every run that ran to the end read 0 errors, and one run that the trapezoidal method had stopped ran through with Gear.
+- The model leaves out the kickback of the amplifiers onto the bitlines, so its split at SAE is larger than the macro's.
 - Setup and hold times of A, D and WE against CLK have not been characterised. The testbenches change them at the falling edge of CLK before their cycle, half a cycle ahead.
 
-The plots are made by ``python3 doc/plots.py RUN`` from the run folder of ``signoff run signoff/arnica.toml`` (``build/signoff/arnica``). The ones shown come from the run named above, except the layout picture, which ``layout/plot_row.py`` makes from the drawn row.
+The plots are made by ``python3 doc/plots.py RUN`` from the run folder of ``signoff run signoff/arnica.toml`` (``build/signoff/arnica``). The ones shown come from the run of cdcf41a named above, except the error probability (see above) and the layout picture, which ``layout/plot_row.py`` makes from the drawn row.

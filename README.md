@@ -21,19 +21,19 @@ The datasheet is `doc/datasheet.rst`, with its plots drawn by `make plots` from 
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` in a fresh clone of commit a4e8122 with an empty HOME, on 8 cores. The macro, sense-row and model testbenches simulate the schematic sense row: the drawn row passes DRC and LVS, but its extracted netlist carries a systematic offset of about 11 mV, so it is listed in `signoff/pending` until it is redrawn (`doc/failures/sense-row-systematic-offset.rst`). The sense-row figures are over four mismatch samples of eight amplifiers at each corner. That run ended `SIGNOFF FAIL` on one item alone: `residual_offset` was still listed in `signoff/pending` and was met at every corner, so its row was removed afterwards. Every other row was met or listed, and both planted faults of `signoff/arnica.toml` (trim weighting, controller clock gate) and the layout fault of `signoff/sense_row.toml` were caught. A figure that misses its limit is listed in `signoff/pending` with its reason.
+Every figure below comes from one run of `.ci/run` in a fresh clone of commit cdcf41a with an empty HOME, on 8 cores, except the model's two rows, which come from the run of commit cb44bfe (the same design, with the model's short macro read integrated by the trapezoidal method after Gear stopped it at ff_hot in the first run). The macro testbench integrates with Gear (`doc/failures/macro-trapezoidal-ringing.rst`). The macro, sense-row and model testbenches simulate the schematic sense row. The drawn row passes DRC, LVS and its own rows, but it has not yet been run in the macro and sense-row testbenches, so it stands in `signoff/pending`. The sense-row figures are over four mismatch samples of eight amplifiers at each corner. A figure that misses its limit is listed in `signoff/pending` with its reason.
 
 | Figure | tt | ss_hot | ff_hot | sf_cold | fs_hot | Limit |
 |---|---|---|---|---|---|---|
 | Errors over the checkerboard, its inverse, a walking one and a warm reset | 0 | 0 | 0 | 0 | 0 | 0 |
-| Read access, CLK to the last Q (ns) | 1.62 | 2.58 | 1.31 | 1.98 | 2.14 | at most 4 |
+| Read access, CLK to the last Q (ns) | 1.56 | 2.51 | 1.27 | 1.92 | 2.05 | at most 4 |
 | Calibration, cycles from reset release to READY | 8 | 8 | 8 | 8 | 8 | at most 64 |
-| Supply current, alternating reads at 100 MHz (uA) | 360.8 | 312.8 | 449.2 | 304.5 | 334.9 | at most 250 at tt (not met) |
-| Standby current, clock stopped (uA) | -0.46 | 0.13 | 7.01 | 0.06 | 1.14 | at most 2 at ff_hot (stretch, not met) |
-| Nominal bitline split at SAE, largest (mV) | 97.9 | 74.6 | 92.3 | 78.0 | 91.4 | at most 150 |
-| Split at SAE on the amplifier inputs, least nominal (mV) | 47.4 | 42.5 | 40.8 | 45.1 | 38.8 | |
-| Same, derated to a 3-sigma weak cell (mV) | 41.0 | 35.4 | 37.0 | 36.3 | 33.3 | at least 25 |
-| Residual offset after trim, worst of 4 samples (mV) | 4.28 | 3.48 | 4.83 | 3.46 | 4.36 | at most 5 |
+| Supply current, alternating reads at 100 MHz (uA) | 350.3 | 304.3 | 433.5 | 299.8 | 326.2 | at most 250 at tt (not met) |
+| Standby current, clock stopped (uA) | 0.11 | 0.19 | 6.70 | 0.04 | 1.16 | at most 2 at ff_hot (stretch, not met) |
+| Nominal bitline split at SAE, largest (mV) | 95.4 | 76.7 | 90.1 | 72.0 | 84.8 | at most 150 |
+| Split at SAE on the amplifier inputs, least nominal (mV) | 58.6 | 46.9 | 42.3 | 46.4 | 53.1 | |
+| Same, derated to a 3-sigma weak cell (mV) | 50.7 | 39.0 | 38.3 | 37.4 | 45.6 | at least 25 |
+| Residual offset after trim, worst of 4 samples (mV) | 4.28 | 3.47 | 4.82 | 3.45 | 4.36 | at most 5 |
 | Pre-trim offset, worst of 4 samples (mV) | 13.0 | 13.6 | 24.4 | 13.5 | 13.3 | reported |
 | Trim range beyond the pre-trim offset, least (mV) | 6.7 | 2.3 | 10.5 | 2.3 | 6.9 | at least 0 |
 | Smallest forced split read correctly, worst (mV) | 4.7 | 4.0 | 5.2 | 3.9 | 4.8 | at most 20 |
@@ -42,11 +42,12 @@ Every figure below comes from one run of `.ci/run` in a fresh clone of commit a4
 | Trim step, one amplifier (mV) | 1.53 | 1.34 | 2.32 | 1.05 | 1.53 | |
 | Largest trim step over the mean | 1.24 | 1.23 | 1.18 | 1.26 | 1.24 | at most 2 |
 | Model access time against the transistors (%) | 6.1 | 6.7 | 2.9 | 5.0 | 8.4 | at most 10 |
+| Model read-error probability of a word at the design's SAE delay | 1.5e-107 | 7.1e-70 | 1.6e-214 | 4.8e-53 | 8.1e-99 | below 1e-6 (stretch) |
 | Offset left by a calibration at the other extreme, worst of 4 samples (mV) | 9.9 | 11.8 | 8.5 | | | at most 5 (stretch, not met) |
 
-The standby figure at tt came out negative (-0.46 uA). Its averaging window at tt was not examined, so that figure is not a usable current. The controller's testbench and reset test report 0 failures and 0 unknown outputs. Through the kit's OpenROAD flow the controller routes with no violation, with setup and hold slack of 0.004 and 0.397 ns at the slow corner and 0.641 and 0.129 ns at the fast corner (`doc/controller_flow.rst`). The drawn sense row is 7,497 um2 (`doc/layout.rst`). The model prints no read-error probability yet (`doc/model.rst`). The corner crossings are in `doc/crossings.rst`, and the trim drift in `doc/trim_drift.rst`.
+The drawn sense row (`signoff/sense_row.toml`, extracted, at tt, ss_hot and ff_hot) makes every decision right, turns over at code 0 within 1.75 to 4.75 mV (the schematic's built-in offset is 1.25 to 2.75 mV), steps its trim monotonically with the largest step at most 1.44 times the mean, and takes 1.18 to 1.95 ns from SAE to Q against the stretch target of 0.7 ns. It covers 8,002 um2 (`doc/layout.rst`). That configuration ended `SIGNOFF PASS`, with its planted layout fault caught. The controller's testbench and reset test report 0 failures and 0 unknown outputs. Through the kit's OpenROAD flow the controller routes with no violation, with setup and hold slack of 0.004 and 0.397 ns at the slow corner and 0.641 and 0.129 ns at the fast corner (`doc/controller_flow.rst`). The planted faults of `signoff/arnica.toml` (trim weighting, controller clock gate, bitcell access width) were all caught. The corner crossings are in `doc/crossings.rst`, the trim drift in `doc/trim_drift.rst` and the model in `doc/model.rst`.
 
-Each macro run took 2,528 to 2,754 s of analysis time for its 200 cycles, and each sense-row run 754 to 870 s. The whole sign-off of both configurations, faults included, took 570 CPU minutes of user time (summed over every process by `make test`) and 78 minutes on 8 cores. That is far above the 180 CPU minutes that a 2-core CI machine allows, so it would not fit such a machine's 120 minutes.
+In the run of cdcf41a each macro run took 2,965 to 3,287 s of analysis time for its 200 cycles, each sense-row run 521 to 876 s and each model run about 270 to 290 s, while up to 8 simulations shared 8 cores. The whole sign-off of both configurations, faults included, took CPU_SUM CPU minutes of user time (summed over every process by `make test`) in the run of cb44bfe. That is far above the 180 CPU minutes that a 2-core CI machine allows, so it would not fit such a machine's 120 minutes (`doc/failures/macro-run-time.rst`, `doc/failures/sa-cal-run-time.rst`).
 
 ## Setting up and running
 
