@@ -137,7 +137,7 @@ A clean-clone CI run of the first whole macro and a reading of its netlists, ben
      - CI passes a small machine's limit: 268 CPU minutes before the drawn row, faults and model.
      - serious
      - The macro runs with the trapezoidal method and a 1 ns largest step (a fifth fewer iterations over its first 300 ns), and the sense tile went from 125 to 95 devices.
-     - Open. ``make test`` prints the CPU sum of the whole sign-off, recorded in the README with the run that made it: 570 CPU minutes in the clean-clone CI run of a4e8122, still far above 180 CPU minutes. The sense-row testbench runs at trtol 30, about half its former CPU time with every figure within 0.13 mV, and a looser tolerance did not cut the macro's iterations (see ``doc/failures/macro-run-time.rst`` and ``doc/failures/sa-cal-run-time.rst``).
+     - Open. ``make test`` prints the CPU sum of the whole sign-off, recorded in the README with the run that made it: 451 CPU minutes in the clean-clone CI run of cb44bfe (570 in that of a4e8122), still far above 180 CPU minutes. The macro integrates with Gear again (V4), which costs about a quarter more iterations than the trapezoidal method, and the sense-row testbench loosens its step control between each clock fall and the next rise. The sense-row testbench runs at trtol 30, about half its former CPU time with every figure within 0.13 mV, and a looser tolerance did not cut the macro's iterations (see ``doc/failures/macro-run-time.rst`` and ``doc/failures/sa-cal-run-time.rst``).
    * - V6
      - A split ladder of 20, 10, 5, 4 and 3 mV reports an amplifier that fails at 10 mV as about 18 mV.
      - minor

@@ -47,7 +47,7 @@ Every figure below comes from one run of `.ci/run` in a fresh clone of commit cd
 
 The drawn sense row (`signoff/sense_row.toml`, extracted, at tt, ss_hot and ff_hot) makes every decision right, turns over at code 0 within 1.75 to 4.75 mV (the schematic's built-in offset is 1.25 to 2.75 mV), steps its trim monotonically with the largest step at most 1.44 times the mean, and takes 1.18 to 1.95 ns from SAE to Q against the stretch target of 0.7 ns. It covers 8,002 um2 (`doc/layout.rst`). That configuration ended `SIGNOFF PASS`, with its planted layout fault caught. The controller's testbench and reset test report 0 failures and 0 unknown outputs. Through the kit's OpenROAD flow the controller routes with no violation, with setup and hold slack of 0.004 and 0.397 ns at the slow corner and 0.641 and 0.129 ns at the fast corner (`doc/controller_flow.rst`). The planted faults of `signoff/arnica.toml` (trim weighting, controller clock gate, bitcell access width) were all caught. The corner crossings are in `doc/crossings.rst`, the trim drift in `doc/trim_drift.rst` and the model in `doc/model.rst`.
 
-In the run of cdcf41a each macro run took 2,965 to 3,287 s of analysis time for its 200 cycles, each sense-row run 521 to 876 s and each model run about 270 to 290 s, while up to 8 simulations shared 8 cores. The whole sign-off of both configurations, faults included, took 509 CPU minutes of user time (summed over every process by `make test`) in the run of cdcf41a, in which the model bench stopped at ff_hot. That is far above the 180 CPU minutes that a 2-core CI machine allows, so it would not fit such a machine's 120 minutes (`doc/failures/macro-run-time.rst`, `doc/failures/sa-cal-run-time.rst`).
+In the run of cdcf41a each macro run took 2,965 to 3,287 s of analysis time for its 200 cycles, each sense-row run 521 to 876 s and each model run about 270 to 290 s, while up to 8 simulations shared 8 cores. The whole sign-off of both configurations, faults included, took 451 CPU minutes of user time (summed over every process by `make test`) in the run of cb44bfe, which ended `SIGNOFF PASS` for the sense row and `SIGNOFF OPEN` for the macro (509 in the run of cdcf41a, in which the model bench stopped at ff_hot). That is far above the 180 CPU minutes that a 2-core CI machine allows, so it would not fit such a machine's 120 minutes (`doc/failures/macro-run-time.rst`, `doc/failures/sa-cal-run-time.rst`).
 
 ## Setting up and running
 
