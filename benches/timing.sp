@@ -209,7 +209,7 @@ let low = 0.1*supply
 let high = 0.9*supply
 let read_ok = (read_sum_peak gt high) & (read_others_peak lt low)
 let write_ok = (write_wl_peak gt high) & (write_others_peak lt low) & (write_sae_peak lt low) & (write_wen_peak gt high)
-let cal_ok = (cal_wl_peak lt low) & (cal_sae_peak gt high) & (cal_eq_peak lt low) & (cal_wen_peak lt low)
+let cal_ok = (cal_wl_peak lt low) & (cal_sae_peak gt high) & (cal_eq_peak gt high) & (cal_wen_peak lt low)
 let last_ok = (last_wl_peak gt high) & (last_others_peak lt low)
 let order_ok = (pre_off_to_wl_ns gt 0) & (address_margin_ns gt 0) & (wl_off_to_pre_ns gt 0)
 let pulse_ok = (wl_end_after_sae_ns gt 0) & (wl_read_pulse_ns lt 1) & (wl_write_pulse_ns gt 4)

@@ -53,8 +53,10 @@ xpre_3 PRE_X PRE_N VDD VSS inv
 xpre_4 PRE_X PRE_N VDD VSS inv
 xpre_5 PRE_X PRE_N VDD VSS inv
 
-* Keep the equaliser on through calibration cycles
-xeq_g PRE_N CALR_N EQ_X VDD VSS nand2
+* Release the equaliser with precharge in every cycle
+* A calibration cycle must be a read of a zero split, or the search cancels an
+* offset that no read sees. The gate stays to keep the read path's delay.
+xeq_g PRE_N VDD EQ_X VDD VSS nand2
 xeq_0 EQ_X EQ_N VDD VSS inv
 xeq_1 EQ_X EQ_N VDD VSS inv
 xeq_2 EQ_X EQ_N VDD VSS inv
