@@ -108,14 +108,16 @@ set wr_vecnames
 
 save v(clk) v(rst_n) v(cal) v(ready) v(xcore.sae) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 save i(vcore) i(vprobe_nominal) i(vprobe_access) i(vprobe_pulldown)
+* each block's supply branch
+save i(v.xcore.vsup_control) i(v.xcore.v.xcontrol.vsup_registers) i(v.xcore.vsup_decoder) i(v.xcore.vsup_array) i(v.xcore.vsup_column) i(v.xcore.vsup_sense)
 save v(xcore.bl0) v(xcore.blb0) v(xcore.bl1) v(xcore.blb1) v(xcore.bl2) v(xcore.blb2) v(xcore.bl3) v(xcore.blb3) v(xcore.bl4) v(xcore.blb4) v(xcore.bl5) v(xcore.blb5) v(xcore.bl6) v(xcore.blb6) v(xcore.bl7) v(xcore.blb7)
 save v(xcore.sain0) v(xcore.sainb0) v(xcore.sain1) v(xcore.sainb1) v(xcore.sain2) v(xcore.sainb2) v(xcore.sain3) v(xcore.sainb3) v(xcore.sain4) v(xcore.sainb4) v(xcore.sain5) v(xcore.sainb5) v(xcore.sain6) v(xcore.sainb6) v(xcore.sain7) v(xcore.sainb7)
 save v(xcore.bl8) v(xcore.blb8) v(xcore.bl9) v(xcore.blb9) v(xcore.bl10) v(xcore.blb10) v(xcore.bl11) v(xcore.blb11) v(xcore.bl12) v(xcore.blb12) v(xcore.bl13) v(xcore.blb13) v(xcore.bl14) v(xcore.blb14) v(xcore.bl15) v(xcore.blb15)
 * Cap the step at 1 ns: without it every step is the print step.
-tran 20p 2060n 0 1n
+tran 20p 2150n 0 1n
 rusage all
 option numdgt=7
-wrdata macro.txt v(clk) v(rst_n) v(cal) v(ready) v(xcore.sae) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) i(vcore) i(vprobe_nominal) i(vprobe_access) i(vprobe_pulldown) v(xcore.bl0) v(xcore.blb0) v(xcore.bl1) v(xcore.blb1) v(xcore.bl2) v(xcore.blb2) v(xcore.bl3) v(xcore.blb3) v(xcore.bl4) v(xcore.blb4) v(xcore.bl5) v(xcore.blb5) v(xcore.bl6) v(xcore.blb6) v(xcore.bl7) v(xcore.blb7) v(xcore.bl8) v(xcore.blb8) v(xcore.bl9) v(xcore.blb9) v(xcore.bl10) v(xcore.blb10) v(xcore.bl11) v(xcore.blb11) v(xcore.bl12) v(xcore.blb12) v(xcore.bl13) v(xcore.blb13) v(xcore.bl14) v(xcore.blb14) v(xcore.bl15) v(xcore.blb15) v(xcore.sain0) v(xcore.sainb0) v(xcore.sain1) v(xcore.sainb1) v(xcore.sain2) v(xcore.sainb2) v(xcore.sain3) v(xcore.sainb3) v(xcore.sain4) v(xcore.sainb4) v(xcore.sain5) v(xcore.sainb5) v(xcore.sain6) v(xcore.sainb6) v(xcore.sain7) v(xcore.sainb7)
+wrdata macro.txt v(clk) v(rst_n) v(cal) v(ready) v(xcore.sae) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) i(vcore) i(vprobe_nominal) i(vprobe_access) i(vprobe_pulldown) i(v.xcore.vsup_control) i(v.xcore.v.xcontrol.vsup_registers) i(v.xcore.vsup_decoder) i(v.xcore.vsup_array) i(v.xcore.vsup_column) i(v.xcore.vsup_sense) v(xcore.bl0) v(xcore.blb0) v(xcore.bl1) v(xcore.blb1) v(xcore.bl2) v(xcore.blb2) v(xcore.bl3) v(xcore.blb3) v(xcore.bl4) v(xcore.blb4) v(xcore.bl5) v(xcore.blb5) v(xcore.bl6) v(xcore.blb6) v(xcore.bl7) v(xcore.blb7) v(xcore.bl8) v(xcore.blb8) v(xcore.bl9) v(xcore.blb9) v(xcore.bl10) v(xcore.blb10) v(xcore.bl11) v(xcore.blb11) v(xcore.bl12) v(xcore.blb12) v(xcore.bl13) v(xcore.blb13) v(xcore.bl14) v(xcore.blb14) v(xcore.bl15) v(xcore.blb15) v(xcore.sain0) v(xcore.sainb0) v(xcore.sain1) v(xcore.sainb1) v(xcore.sain2) v(xcore.sainb2) v(xcore.sain3) v(xcore.sainb3) v(xcore.sain4) v(xcore.sainb4) v(xcore.sain5) v(xcore.sainb5) v(xcore.sain6) v(xcore.sainb6) v(xcore.sain7) v(xcore.sainb7)
 .endc
 
 .end

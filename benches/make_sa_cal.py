@@ -8,16 +8,21 @@ EDGE = 0.2        # source edge, ns
 AMPS = range(8)
 LINES = range(40)
 
-# Ramps in mV of forced split, positive when BLB drops
-PRETRIM = [-40, -18, -10, -5, 0, 5, 10, 18, 40]
-PLUS = [-6, 0, 5, 10, 16, 24, 34, 48, 70]
-MINUS = [-split for split in reversed(PLUS)]
-LADDER = [20, 16, 12, 10, 8, 6, 5, 4, 3]
-FINE = [1.5, -1.5, 0]
-
 # Phase numbers, as the measurement reads them
-IDLE, PHASE_PRETRIM, PHASE_CALIBRATE, PHASE_RESIDUAL, PHASE_SPLITS, PHASE_PLUS, PHASE_MINUS = range(7)
+IDLE, PHASE_PRETRIM, PHASE_CALIBRATE, PHASE_RESIDUAL, PHASE_SPLITS, PHASE_SIDE = range(6)
 CALIBRATION_CYCLES = 8
+
+# Bisection: cycles and the bracket of the kick level in V, positive when BLB drops
+# The kick couples about 0.18 of its level onto the floating bitline, so the
+# pre-trim bracket spans about +-80 mV of split and the side bracket 190 mV.
+PRETRIM = (7, -0.45, 0.45)
+SIDE = (8, 0.15, 1.05)
+RESIDUAL = (7, -0.25, 0.25)
+CHECKS = [0.11, -0.11]
+
+# Kick network
+KICK_C = "15f"
+KICK_R = "50k"
 
 # Solver settings
 RELTOL = "1e-4"
@@ -26,18 +31,17 @@ LOOSE_TRTOL = 100
 LOOSE_END = 0.2   # ns before the rise
 MAX_STEP = "1n"
 
-# Build the schedule, one (phase, split in mV) per cycle
+# Build the schedule, one (phase, fixed kick level) per cycle
 cycles = [(IDLE, 0)]
-cycles += [(PHASE_PRETRIM, split) for split in PRETRIM]
-cycles += [(PHASE_PLUS, split) for split in PLUS]
-cycles += [(PHASE_MINUS, split) for split in MINUS]
+cycles += [(PHASE_PRETRIM, 0)] * PRETRIM[0]
+cycles += [(PHASE_SIDE, 0)] * SIDE[0]
 calibrate = len(cycles)
 cycles += [(PHASE_CALIBRATE, 0)] * CALIBRATION_CYCLES
-for size in LADDER:
-    cycles += [(PHASE_SPLITS, size), (PHASE_SPLITS, -size)]
-cycles += [(PHASE_RESIDUAL, split) for split in FINE]
+cycles += [(PHASE_RESIDUAL, 0)] * RESIDUAL[0]
+cycles += [(PHASE_SPLITS, level) for level in CHECKS]
 cycles.append((IDLE, 0))
 END = len(cycles)
+BISECTED = (PHASE_PRETRIM, PHASE_SIDE, PHASE_RESIDUAL)
 
 
 def ns(value):
@@ -86,12 +90,8 @@ def wrap(prefix, words):
 
 # Bench controls, each a logic level a cycle
 phases = [phase for phase, _ in cycles]
-split_p = [max(0, -split) for _, split in cycles]
-split_n = [max(0, split) for _, split in cycles]
-forcing = [phase != PHASE_CALIBRATE for phase in phases]
 cal_enable = [cycle >= calibrate for cycle in range(END)]
-select = [phase in (PHASE_PLUS, PHASE_MINUS) for phase in phases]
-sign = [phase == PHASE_PLUS for phase in phases]
+select = [phase == PHASE_SIDE for phase in phases]
 release = calibrate * T + 7.5
 
 L = []
@@ -103,6 +103,7 @@ a(".include $ROOT/netlist/control.spice")
 a(".include $ROOT/netlist/column.spice")
 a(".include $ROOT/netlist/calibration.spice")
 a(".include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+a(".csparam vdd={vdd}")
 a("")
 a("* Supply the row and its periphery apart from the bench")
 a("vcore vdd 0 {vdd}")
@@ -158,36 +159,33 @@ for k in AMPS:
     a(f"csain{k} inp{k} 0 2f")
     a(f"csainb{k} inn{k} 0 2f")
 a("")
-a("* Force splits on column 0 through 2 kOhm")
-a("vsplitp split_p 0 " + pwl(steps(split_p), level))
-a("vsplitn split_n 0 " + pwl(steps(split_n), level))
-a("")
-a("* Open the forcing network only in the ramps and the ladder")
-a("* The product's bitlines float during calibration, so the bench must not hold them.")
-a("* A 2/0.13 um PMOS passes a level near VDD in under 1 kOhm, and the NMOS completes the gate.")
-a("vforce force_src 0 " + logic(forcing))
-a("rforce force_src force_in 1k")
-a("xdrv_force force_on force_in vddb 0 sg13g2_buf_2")
-a("xinv_force force_off force_on vddb 0 sg13g2_inv_2")
+a("* Set the split on the floating bitlines of column 0 as precharge lets go")
+a("* A bench NMOS pulls each kick node from its level to ground when PRE_N rises, and")
+a(f"* {KICK_C} couples that step onto the bitline, which then floats through SAE as in a read.")
+a(f"* The kick capacitor adds {KICK_C} to each bitline of column 0. The levels are set")
+a("* between cycles by the control script.")
+a("xdrv_kick kick_on pre_n vddb 0 sg13g2_buf_4")
 for k in AMPS:
-    for side, node, source in (("p", f"bl0_{k}", "split_p"), ("n", f"blb0_{k}", "split_n")):
-        a(f"r{side}force{k} {source} {side}force{k} 2k")
-        a(f"xmp{side}force{k} {node} force_off {side}force{k} vddb sg13_lv_pmos w=2u l=0.13u ng=1"
-          " as=0.68p ad=0.68p ps=4.68u pd=4.68u")
-        a(f"xmn{side}force{k} {node} force_on {side}force{k} 0 sg13_lv_nmos w=0.5u l=0.13u ng=1"
-          " as=0.17p ad=0.17p ps=1.68u pd=1.68u")
+    for side, node in (("p", f"bl0_{k}"), ("n", f"blb0_{k}")):
+        a(f"vl{side}{k} level{side}{k} 0 0")
+        a(f"rl{side}{k} level{side}{k} kick{side}{k} {KICK_R}")
+        a(f"xmk{side}{k} kick{side}{k} kick_on 0 0 sg13_lv_nmos w=1u l=0.13u ng=1"
+          " as=0.34p ad=0.34p ps=2.68u pd=2.68u")
+        a(f"ck{side}{k} kick{side}{k} {node} {KICK_C}")
 a("")
-a("* Force codes of +15 and -15 at the row, or pass the controller's codes")
+a("* Force a code of +15 or -15 on each amplifier, or pass the controller's codes")
 a("* The controller drives code 0 while it is held in reset, so an OR gate on every line")
-a("* is enough: select sets the magnitude bits and the sign follows the +15 ramp.")
+a("* is enough: select sets the magnitude bits, and each amplifier's sign is set by the")
+a("* control script from its pre-trim offset, so that the code cancels it.")
 a("vselect select_src 0 " + logic(select))
 a("rselect select_src select_in 1k")
 a("xdrv_select select select_in vddb 0 sg13g2_buf_8")
-a("vsign sign_src 0 " + logic(sign))
-a("rsign sign_src sign_in 1k")
-a("xdrv_sign forced_sign sign_in vddb 0 sg13g2_buf_2")
+for k in AMPS:
+    a(f"vsign{k} sign_src{k} 0 0")
+    a(f"rsign{k} sign_src{k} sign_in{k} 1k")
+    a(f"xdrv_sign{k} forced_sign{k} sign_in{k} vddb 0 sg13g2_buf_1")
 for line in LINES:
-    forced = "forced_sign" if line % 5 == 4 else "select"
+    forced = f"forced_sign{line // 5}" if line % 5 == 4 else "select"
     a(f"xforce{line} trim{line} cal_trim{line} {forced} vddb 0 sg13g2_or2_1")
 a("")
 a("* Add the half step once calibration is done")
@@ -219,7 +217,7 @@ nodes = ["vdd", "clk", "sae", "rst_n", "cal", "ready", "phase"] + [f"q{k}" for k
 a(f".option klu reltol={RELTOL}")
 a("")
 a(".control")
-a(f"* Stop the run at every clock fall and {LOOSE_END:g} ns before the next rise. Set these stops")
+a("* Stop the run at every clock fall and just before the next rise. Set these stops")
 a("* before the saves, so that they are breakpoints 1 to N in time order.")
 a("let cycle = 1")
 a(f"while cycle < {END}")
@@ -230,17 +228,92 @@ a("stop when time > $&rise")
 a("let cycle = cycle + 1")
 a("end")
 L.extend(wrap("save", nodes))
+a("")
+a("* Describe each cycle: its phase, whether it is bisected, and a fixed kick level")
+a("* The control language joins a continued line without a space, so keep each on one line.")
+a("compose cyclephase values " + " ".join(str(phase) for phase in phases))
+a("compose bisected values " + " ".join(str(int(phase in BISECTED)) for phase in phases))
+a("compose fixed values " + " ".join(f"{level:g}" for _, level in cycles))
+a("let half = vdd / 2")
+a("let supply = vdd")
+a("let k = 0")
+a(f"while k < {len(AMPS)}")
+a("let lo$&k = 0")
+a("let hi$&k = 0")
+a("let kick$&k = 0")
+a("let k = k + 1")
+a("end")
+a("")
 a("* Set trtol through xtrtol, since the XSPICE devices would cut it to 1")
 a("* At 30 SAE moves by less than 8 ps against trtol 7, and the splits read as SAE leaves")
 a("* ground by less than 0.2 mV. At 50 and above SAE moves by 12 ps or more.")
 a(f"set xtrtol={TRTOL}")
 a(f"tran 20p {ns(END * T)} 0 {MAX_STEP}")
 a("")
+a("* At each fall, take the decisions of the cycle that ends and set the next cycle's kicks")
 a("* Loosen trtol from each fall to just before the next rise, where nothing is decided.")
 a("* Delete each stop once it has fired, because it stays true at every later point.")
-a("* stop at would not do, since it never fires in a batch run.")
 a("let number = 1")
-a(f"while number < {2 * (END - 1)}")
+a("let cycle = 1")
+a(f"while cycle < {END}")
+a("let last = length(time) - 1")
+a("let before = cycle - 1")
+a("let k = 0")
+a(f"while k < {len(AMPS)}")
+a("")
+a("* Halve the bracket on the decision")
+a("if bisected[before] = 1")
+a("let decision = v(q$&k)[last]")
+a("if decision > half")
+a("let hi$&k = kick$&k")
+a("else")
+a("let lo$&k = kick$&k")
+a("end")
+a("end")
+a("")
+a("* Open a new bracket where a bisected phase starts")
+a("if cyclephase[cycle] <> cyclephase[before]")
+a(f"if cyclephase[cycle] = {PHASE_PRETRIM}")
+a(f"let lo$&k = {PRETRIM[1]}")
+a(f"let hi$&k = {PRETRIM[2]}")
+a("end")
+a(f"if cyclephase[cycle] = {PHASE_RESIDUAL}")
+a(f"let lo$&k = {RESIDUAL[1]}")
+a(f"let hi$&k = {RESIDUAL[2]}")
+a("end")
+a("* A negative offset is cancelled by code +15, a positive one by -15")
+a(f"if cyclephase[cycle] = {PHASE_SIDE}")
+a("let centre = (lo$&k + hi$&k) / 2")
+a("if centre < 0")
+a("alter vsign$&k dc = $&supply")
+a(f"let lo$&k = {-SIDE[1]}")
+a(f"let hi$&k = {SIDE[2]}")
+a("else")
+a("alter vsign$&k dc = 0")
+a(f"let lo$&k = {-SIDE[2]}")
+a(f"let hi$&k = {SIDE[1]}")
+a("end")
+a("end")
+a("end")
+a("")
+a("* Kick the low side by the level")
+a("if bisected[cycle] = 1")
+a("let kick$&k = (lo$&k + hi$&k) / 2")
+a("else")
+a("let kick$&k = fixed[cycle]")
+a("end")
+a("let level = kick$&k")
+a("if level > 0")
+a("alter vln$&k dc = $&level")
+a("alter vlp$&k dc = 0")
+a("else")
+a("let level = -level")
+a("alter vlp$&k dc = $&level")
+a("alter vln$&k dc = 0")
+a("end")
+a("let k = k + 1")
+a("end")
+a("")
 a("delete $&number")
 a(f"set xtrtol={LOOSE_TRTOL}")
 a("resume")
@@ -249,6 +322,7 @@ a("delete $&number")
 a(f"set xtrtol={TRTOL}")
 a("resume")
 a("let number = number + 1")
+a("let cycle = cycle + 1")
 a("end")
 a("")
 a("set wr_singlescale")

@@ -15,6 +15,10 @@ STANDBY_SETTLE = 30e-9
 RAIL_BAND = 0.1
 WEAK_SIGMA = 3
 CALIBRATING = ("reset", "calibration", "warm reset", "recalibration")
+ALTERNATING = ("read alternating", "read alternating far")
+BLOCKS = {"control": "i(v.xcore.vsup_control)", "registers": "i(v.xcore.v.xcontrol.vsup_registers)",
+          "decoder": "i(v.xcore.vsup_decoder)", "array": "i(v.xcore.vsup_array)",
+          "column": "i(v.xcore.vsup_column)", "sense": "i(v.xcore.vsup_sense)"}
 
 
 class MeasureError(Exception):
@@ -147,13 +151,32 @@ def weak_cell_ratio(waves):
     return ratio
 
 
-def average_current(waves, start, end):
-    """Mean current drawn from the core supply between two times."""
+def average_current(waves, start, end, name="i(vcore)"):
+    """Mean current drawn from a supply branch between two times."""
     if not waves.time[0] <= start < end <= waves.time[-1]:
         raise MeasureError(f"{start * 1e9:.1f} to {end * 1e9:.1f} ns lies outside the run")
     grid = np.linspace(start, end, 2001)
-    current = -np.interp(grid, waves.time, waves["i(vcore)"])
+    current = -np.interp(grid, waves.time, waves[name])
     return float(np.trapezoid(current, grid) / (end - start))
+
+
+def read_currents(waves, edges, plan, period):
+    """Mean core current over each alternating-read window, and each block's share in the larger.
+
+    The control branch includes the registers, so its share is given without them.
+    """
+    windows = {}
+    for phase in ALTERNATING:
+        cycles = [i for i, cycle in enumerate(plan) if cycle.phase == phase]
+        if cycles:
+            windows[phase] = (edges[cycles[0]], edges[cycles[-1]] + period)
+    if ALTERNATING[0] not in windows:
+        raise MeasureError("the schedule has no alternating reads")
+    totals = {phase: average_current(waves, *window) for phase, window in windows.items()}
+    larger = max(totals, key=totals.get)
+    shares = {block: average_current(waves, *windows[larger], name) for block, name in BLOCKS.items()}
+    shares["control"] -= shares["registers"]
+    return totals, shares
 
 
 def figures(waves, vdd, plan, period, stop, bits):
@@ -173,11 +196,13 @@ def figures(waves, vdd, plan, period, stop, bits):
     worst = min(min(splits["bitline"]), min(splits["input"]))
     result["split_sae_weak_mv"] = worst * weak_cell_ratio(waves) * 1e3
 
-    alternating = [i for i, cycle in enumerate(plan) if cycle.phase == "read alternating"]
-    if not alternating:
-        raise MeasureError("the schedule has no alternating reads")
-    result["idd_read_ua"] = average_current(waves, edges[alternating[0]],
-                                            edges[alternating[-1]] + period) * 1e6
+    totals, shares = read_currents(waves, edges, plan, period)
+    result["idd_read_ua"] = max(totals.values()) * 1e6
+    result["idd_read_near_ua"] = totals[ALTERNATING[0]] * 1e6
+    if ALTERNATING[1] in totals:
+        result["idd_read_far_ua"] = totals[ALTERNATING[1]] * 1e6
+    for block, current in shares.items():
+        result[f"idd_{block}_ua"] = current * 1e6
     quiet = edges[-1] + period / 2 + STANDBY_SETTLE
     result["idd_standby_ua"] = average_current(waves, quiet, stop) * 1e6
     return result

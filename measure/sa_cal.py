@@ -10,10 +10,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure.waveform import WaveformError, read  # noqa: E402
 
 WAVES = "sa_cal.txt"
-PRETRIM, CALIBRATE, RESIDUAL, SPLITS, PLUS, MINUS = 1, 2, 3, 4, 5, 6
+PRETRIM, CALIBRATE, RESIDUAL, SPLITS, SIDE = 1, 2, 3, 4, 5
 STEPS = 15
-PHASE_NAMES = {PRETRIM: "pre-trim ramp", RESIDUAL: "residual ramp", SPLITS: "split ladder",
-               PLUS: "ramp at code +15", MINUS: "ramp at code -15"}
+STEP_SLACK = 1e-3
+PHASE_NAMES = {PRETRIM: "pre-trim bisection", RESIDUAL: "residual bisection", SPLITS: "split checks",
+               SIDE: "bisection at code +15 or -15"}
 RAIL = 0.1
 SPLIT_AT = 0.2
 
@@ -108,30 +109,53 @@ class Bench:
             raise MeasureError("READY never rises")
         self.ready = ready[0]
 
-    def offsets(self, *phases):
+    def rows(self, phases):
         rows = np.isin(self.phase, phases)
-        names = " and ".join(PHASE_NAMES[phase] for phase in phases)
         if rows.sum() < 2:
+            names = " and ".join(PHASE_NAMES[phase] for phase in phases)
             raise MeasureError(f"the {names} has too few decisions")
+        return rows
+
+    def offsets(self, *phases):
+        rows = self.rows(phases)
         found = []
         for k in range(self.count):
             try:
                 found.append(offset(self.split[rows, k], self.decision[rows, k]))
             except MeasureError as error:
+                names = " and ".join(PHASE_NAMES[phase] for phase in phases)
                 raise MeasureError(f"amplifier {k}, {names}: {error}") from None
         return np.array(found)
 
-    def check_forced(self, phase, code):
-        """Every SAE of a forced phase must see the forced code at the row's gates."""
-        fires = self.fires[self.phase == phase]
+    def min_split(self, *phases):
+        """Smallest split that every decision at or beyond it reads right, worst amplifier.
+
+        The decisions must turn over once (offset() refuses any other), so the nearest
+        right decision beyond the turning point bounds it on the side where the wrong ones lie.
+        """
+        rows = self.rows(phases)
+        worst = 0.0
+        for k in range(self.count):
+            splits, decisions = self.split[rows, k], self.decision[rows, k]
+            offset(splits, decisions)
+            lowest_high = splits[decisions].min()
+            highest_low = splits[~decisions].max()
+            worst = max(worst, lowest_high, -highest_low)
+        return worst
+
+    def side_codes(self):
+        """Code of each amplifier in the side bisection: +15 or -15, the same at every SAE."""
+        fires = self.fires[self.phase == SIDE]
         if len(fires) == 0:
-            raise MeasureError(f"the {PHASE_NAMES[phase]} has no decisions")
+            raise MeasureError(f"the {PHASE_NAMES[SIDE]} has no decisions")
+        found = self.codes(fires[0], "trim")
         for moment in fires:
             seen = self.codes(moment, "trim")
             for k in range(self.count):
-                if seen[k] != code:
+                if abs(seen[k]) != STEPS or seen[k] != found[k]:
                     raise MeasureError(f"amplifier {k} sees code {seen[k]} in the "
-                                       f"{PHASE_NAMES[phase]} at {moment * 1e9:.2f} ns")
+                                       f"{PHASE_NAMES[SIDE]} at {moment * 1e9:.2f} ns")
+        return np.array(found)
 
     def codes(self, moment, prefix, suffix=""):
         return [signed_code([self.waves.at(f"{prefix}{5 * k + bit}{suffix}", moment)
@@ -174,40 +198,27 @@ class Bench:
         return sum(not near_rail(self.waves.at(f"q{k}", moment), self.vdd)
                    for moment in samples for k in range(self.count))
 
-    def min_split(self):
-        """Smallest forced split read right with every larger one, worst amplifier."""
-        rows = np.nonzero(self.phase == SPLITS)[0]
-        if len(rows) < 2 or len(rows) % 2:
-            raise MeasureError("forced splits do not come in pairs")
-        worst = 0.0
-        for k in range(self.count):
-            smallest = None
-            for first in rows[::2]:
-                pair = [first, first + 1]
-                right = all(self.decision[row, k] == (self.split[row, k] > 0) for row in pair)
-                if not right:
-                    break
-                smallest = max(abs(self.split[row, k]) for row in pair)
-            if smallest is None:
-                raise MeasureError(f"amplifier {k} misreads the largest forced split")
-            worst = max(worst, smallest)
-        return worst
+def steps(before, side, codes):
+    """Each amplifier's own step, from its offsets at code 0 and at its side code."""
+    return (side - before) / codes
 
 
-def trim_step(plus, minus):
-    """Mean step over the amplifiers, from the offsets at codes +15 and -15."""
-    return float(np.mean((plus - minus) / (2 * STEPS)))
+def trim_margins(before, side, codes, limit=2e-3):
+    """Shift left beyond each amplifier's pre-trim offset, on the side its code cancels.
 
-
-def trim_margins(before, plus, minus, step):
-    """Shift left beyond each amplifier's pre-trim offset, on the side that cancels it.
-
-    The side is the one whose code moves the offset towards zero, so a trim of the
-    wrong polarity shows as a negative margin.
+    A code that does not cancel the offset can only come from a pre-trim offset that the
+    bisection left within its last bracket of zero, where both sides cover it.
     """
-    direction = -np.sign(before) * np.sign(step)
-    needed = np.where(direction > 0, plus, minus)
-    return -np.sign(before) * needed
+    for k, (offset_before, code) in enumerate(zip(before, codes)):
+        if np.sign(code) == np.sign(offset_before) and abs(offset_before) > limit:
+            raise MeasureError(f"amplifier {k} was sent to code {int(code)} with a pre-trim offset "
+                               f"of {offset_before * 1e3:+.2f} mV")
+    return np.sign(codes) * side
+
+
+def outside_step(after, own_steps, slack=STEP_SLACK):
+    """Amplifiers whose residual lies more than the slack beyond half of their own step."""
+    return int(np.sum(np.abs(after) > np.abs(own_steps) / 2 + slack))
 
 
 def measure(path):
@@ -217,26 +228,26 @@ def measure(path):
         raise MeasureError(str(error)) from None
     bench = Bench(waves)
 
-    # Offsets before trim and at both ends of the range
+    # Offsets before trim and at the code that cancels each
     before = bench.offsets(PRETRIM)
-    bench.check_forced(PLUS, STEPS)
-    bench.check_forced(MINUS, -STEPS)
-    plus = bench.offsets(PLUS)
-    minus = bench.offsets(MINUS)
-    step = trim_step(plus, minus)
-    if step == 0:
-        raise MeasureError("codes +15 and -15 give the same offsets, so the step is unknown")
+    codes = bench.side_codes()
+    side = bench.offsets(SIDE)
+    own_steps = steps(before, side, codes)
+    if np.any(own_steps <= 0):
+        raise MeasureError("a code moves its amplifier's offset the wrong way")
 
-    # Offsets after trim, from every forced split once READY is high
+    # Offsets after trim, from the bisection and checks once READY is high
     after = bench.offsets(RESIDUAL, SPLITS)
     final = bench.codes(first_after(bench.fires, bench.ready), "trim")
 
     figures = {
         "pretrim_mv": np.abs(before).max() * 1e3,
         "residual_mv": np.abs(after).max() * 1e3,
-        "trim_step_mv": step * 1e3,
-        "trim_margin_mv": trim_margins(before, plus, minus, step).min() * 1e3,
-        "min_split_mv": bench.min_split() * 1e3,
+        "trim_step_mv": float(np.mean(own_steps)) * 1e3,
+        "trim_step_least_mv": float(np.min(own_steps)) * 1e3,
+        "trim_margin_mv": trim_margins(before, side, codes).min() * 1e3,
+        "min_split_mv": bench.min_split(RESIDUAL, SPLITS) * 1e3,
+        "residual_in_step": outside_step(after, own_steps),
         "cal_cycles": bench.cal_cycles(),
         "q_undecided": bench.undecided(),
         "code_mismatch": bench.code_mismatch(),
@@ -246,8 +257,8 @@ def measure(path):
         figures[f"code_{k}"] = final[k]
         figures[f"pretrim_{k}_mv"] = before[k] * 1e3
         figures[f"residual_{k}_mv"] = after[k] * 1e3
-        figures[f"plus15_{k}_mv"] = plus[k] * 1e3
-        figures[f"minus15_{k}_mv"] = minus[k] * 1e3
+        figures[f"side_{k}_mv"] = side[k] * 1e3
+        figures[f"step_{k}_mv"] = own_steps[k] * 1e3
     return figures
 
 

@@ -102,6 +102,11 @@ def cycles():
 
     for step in range(ALTERNATING_READS):
         read("read alternating", step % 2)
+
+    # words 0 and 31 with opposite data, so that every address bit toggles as well
+    add("write opposite", True, WORDS - 1, stored[0] ^ ((1 << BITS) - 1))
+    for step in range(ALTERNATING_READS):
+        read("read alternating far", (WORDS - 1) * (step % 2))
     return plan
 
 

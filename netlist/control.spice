@@ -16,21 +16,23 @@ xclkb_6 CLK_N CLKB VDD VSS inv
 xclkb_7 CLK_N CLKB VDD VSS inv
 
 * Register the inputs
-xreg_a0 A0 CLKB A0R A0R_N VDD VSS dff
-xreg_a1 A1 CLKB AR1 AR1_QN VDD VSS dff
-xreg_a2 A2 CLKB AR2 AR2_QN VDD VSS dff
-xreg_a3 A3 CLKB AR3 AR3_QN VDD VSS dff
-xreg_a4 A4 CLKB AR4 AR4_QN VDD VSS dff
-xreg_d0 D0 CLKB DR0 DR0_QN VDD VSS dff
-xreg_d1 D1 CLKB DR1 DR1_QN VDD VSS dff
-xreg_d2 D2 CLKB DR2 DR2_QN VDD VSS dff
-xreg_d3 D3 CLKB DR3 DR3_QN VDD VSS dff
-xreg_d4 D4 CLKB DR4 DR4_QN VDD VSS dff
-xreg_d5 D5 CLKB DR5 DR5_QN VDD VSS dff
-xreg_d6 D6 CLKB DR6 DR6_QN VDD VSS dff
-xreg_d7 D7 CLKB DR7 DR7_QN VDD VSS dff
-xreg_we WE CLKB WER WER_N VDD VSS dff
-xreg_cal CAL CLKB CALR CALR_N VDD VSS dff
+* The registers have a supply branch of their own, so that a testbench can read their share.
+vsup_registers VDD VDD_REG 0
+xreg_a0 A0 CLKB A0R A0R_N VDD_REG VSS dff
+xreg_a1 A1 CLKB AR1 AR1_QN VDD_REG VSS dff
+xreg_a2 A2 CLKB AR2 AR2_QN VDD_REG VSS dff
+xreg_a3 A3 CLKB AR3 AR3_QN VDD_REG VSS dff
+xreg_a4 A4 CLKB AR4 AR4_QN VDD_REG VSS dff
+xreg_d0 D0 CLKB DR0 DR0_QN VDD_REG VSS dff
+xreg_d1 D1 CLKB DR1 DR1_QN VDD_REG VSS dff
+xreg_d2 D2 CLKB DR2 DR2_QN VDD_REG VSS dff
+xreg_d3 D3 CLKB DR3 DR3_QN VDD_REG VSS dff
+xreg_d4 D4 CLKB DR4 DR4_QN VDD_REG VSS dff
+xreg_d5 D5 CLKB DR5 DR5_QN VDD_REG VSS dff
+xreg_d6 D6 CLKB DR6 DR6_QN VDD_REG VSS dff
+xreg_d7 D7 CLKB DR7 DR7_QN VDD_REG VSS dff
+xreg_we WE CLKB WER WER_N VDD_REG VSS dff
+xreg_cal CAL CLKB CALR CALR_N VDD_REG VSS dff
 
 * Delay the clock past the registers and the predecoder
 * WLEN rises on CLKD, after the address and CALR have settled, so no wordline

@@ -171,3 +171,33 @@ def test_read_after_recalibration_is_not_untoggled():
     remembered = macro.figures(waves, cases.VDD, plan, cases.PERIOD, cases.STOP, cases.BITS)
     print(remembered)
     assert remembered["untoggled_reads"] == 1
+
+
+def test_read_current_takes_the_larger_window():
+    waves = read(CASES / "macro_worst_last.txt")
+    plan = cases.short_plan()
+    print("near reads over 300 uA, far reads over 100 uA, then the other way round")
+    for near, far, expected in (((5, 6), (7, 8), 295.0), ((7, 8), (5, 6), 295.0)):
+        for index in near:
+            plan[index] = macro.default_schedule.Cycle(index, "read alternating", False, plan[index].address, plan[index].data)
+        for index in far:
+            plan[index] = macro.default_schedule.Cycle(index, "read alternating far", False, plan[index].address, plan[index].data)
+        result = macro.figures(waves, cases.VDD, plan, cases.PERIOD, cases.STOP, cases.BITS)
+        print(result["idd_read_near_ua"], result["idd_read_far_ua"], result["idd_read_ua"])
+        assert result["idd_read_ua"] == pytest.approx(expected, rel=0.01)
+        assert max(result["idd_read_near_ua"], result["idd_read_far_ua"]) == result["idd_read_ua"]
+        assert min(result["idd_read_near_ua"], result["idd_read_far_ua"]) == pytest.approx(100.0, rel=0.01)
+
+
+def test_block_shares():
+    result = figures("macro_worst_last.txt")
+    print({name: value for name, value in result.items() if name.startswith("idd_")})
+    assert result["idd_sense_ua"] == pytest.approx(40.0, rel=0.01)
+    assert result["idd_column_ua"] == pytest.approx(25.0, rel=0.01)
+    assert result["idd_registers_ua"] == pytest.approx(5.0, rel=0.01)
+    assert result["idd_control_ua"] == pytest.approx(15.0, rel=0.01)
+    print("a missing block branch fails")
+    waves = read(CASES / "macro_worst_last.txt")
+    del waves.signals["i(v.xcore.vsup_sense)"]
+    with pytest.raises((macro.MeasureError, KeyError, WaveformError)):
+        macro.figures(waves, cases.VDD, cases.short_plan(), cases.PERIOD, cases.STOP, cases.BITS)

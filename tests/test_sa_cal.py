@@ -10,26 +10,29 @@ from measure import sa_cal
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
 # Two amplifiers: offsets +7 and -5 mV before trim, codes -1 and +2 at 2.5 mV a step,
-# so +4.5 and 0 mV after trim (0.5 mV as the fine points bracket it); the first misreads
-# the +4 mV forced split. Codes +15 and -15 move the offsets to +44.5 and +32.5 mV, and to
-# -30.5 and -42.5 mV, so the first has 30.5 mV left on its negative side.
+# so +4.5 and 0 mV after trim. Their own codes of -15 and +15 move them to -30.5 and
+# +32.5 mV, so the first has 30.5 mV left on its side. The bisections resolve the
+# pre-trim offsets to 1.25 mV, the side offsets to 0.64 mV and the residuals to 0.70 mV,
+# and each figure is held to half of that. The first amplifier lies 3.25 mV beyond half
+# its step, and reads right only from the top of its last bracket (4.92 mV).
 EXPECTED = {
-    "pretrim_mv": 7.0,
-    "residual_mv": 4.5,
-    "trim_step_mv": 2.5,
-    "trim_margin_mv": 30.5,
-    "min_split_mv": 5.0,
-    "cal_cycles": 7,
-    "q_undecided": 0,
-    "code_mismatch": 0,
-    "trim_to_sae_ns": 5.2,
+    "pretrim_mv": (7.0, 0.63),
+    "residual_mv": (4.5, 0.36),
+    "trim_step_mv": (2.5, 0.05),
+    "trim_margin_mv": (30.5, 0.33),
+    "min_split_mv": (4.92, 0.01),
+    "residual_in_step": (1, 0),
+    "cal_cycles": (7, 0),
+    "q_undecided": (0, 0),
+    "code_mismatch": (0, 0),
+    "trim_to_sae_ns": (5.2, 1e-3),
 }
 
 
 def check(figures, expected):
-    for name, value in expected.items():
-        print(f"  {name}: {figures[name]:.3f} against {value}")
-        assert figures[name] == pytest.approx(value, abs=1e-3), name
+    for name, (value, tolerance) in expected.items():
+        print(f"  {name}: {figures[name]:.3f} against {value} within {tolerance}")
+        assert figures[name] == pytest.approx(value, abs=tolerance + 1e-9), name
 
 
 @pytest.mark.parametrize("case", ["sa_cal_two.txt", "sa_cal_two_swapped.txt"])
@@ -47,29 +50,42 @@ def test_codes_and_signs():
     figures = sa_cal.measure(CASES / "sa_cal_two.txt")
     print(f"codes {figures['code_0']} and {figures['code_1']}")
     assert (figures["code_0"], figures["code_1"]) == (-1, 2)
-    assert figures["pretrim_0_mv"] == pytest.approx(7.0)
-    assert figures["residual_1_mv"] == pytest.approx(0.5)
-    assert figures["plus15_0_mv"] == pytest.approx(44.5)
-    assert figures["minus15_1_mv"] == pytest.approx(-42.5)
+    assert figures["pretrim_0_mv"] == pytest.approx(7.0, abs=0.63)
+    assert figures["pretrim_1_mv"] == pytest.approx(-5.0, abs=0.63)
+    assert figures["residual_1_mv"] == pytest.approx(0.0, abs=0.36)
+    assert figures["side_0_mv"] == pytest.approx(-30.5, abs=0.33)
+    assert figures["side_1_mv"] == pytest.approx(32.5, abs=0.33)
+    assert figures["step_0_mv"] == pytest.approx(2.5, abs=0.07)
 
 
 def test_margin_on_the_needed_side():
     print("a positive offset is judged at code -15, a negative one at +15")
     before = np.array([7e-3, -5e-3])
-    plus = np.array([44.5e-3, 4e-3])
-    minus = np.array([-30.5e-3, -42.5e-3])
-    margins = sa_cal.trim_margins(before, plus, minus, 2.5e-3)
-    assert margins == pytest.approx([30.5e-3, 4e-3])
-    print("with the trim polarity reversed the ends swap and the margins stay")
-    margins = sa_cal.trim_margins(before, minus, plus, -2.5e-3)
+    margins = sa_cal.trim_margins(before, np.array([-30.5e-3, 4e-3]), np.array([-15, 15]))
     assert margins == pytest.approx([30.5e-3, 4e-3])
     print("an offset beyond the needed end gives a negative margin")
-    margins = sa_cal.trim_margins(np.array([-40e-3]), np.array([-2.5e-3]), np.array([-77.5e-3]), 2.5e-3)
+    margins = sa_cal.trim_margins(np.array([-40e-3]), np.array([-2.5e-3]), np.array([15]))
     assert margins == pytest.approx([-2.5e-3])
+    print("a code that adds to an offset of 5 mV fails, one that adds to 1 mV is judged")
+    with pytest.raises(sa_cal.MeasureError, match="code 15"):
+        sa_cal.trim_margins(np.array([5e-3]), np.array([42e-3]), np.array([15]))
+    assert sa_cal.trim_margins(np.array([1e-3]), np.array([38e-3]), np.array([15])) == pytest.approx([38e-3])
+
+
+def test_residual_beyond_half_a_step():
+    print("residuals of 4.5 and 0.5 mV at steps of 2.5 and 6 mV, in both orders")
+    after = np.array([4.5e-3, -0.5e-3])
+    own_steps = np.array([2.5e-3, 6e-3])
+    assert sa_cal.outside_step(after, own_steps) == 1
+    assert sa_cal.outside_step(after[::-1], own_steps[::-1]) == 1
+    print("half the step plus 1 mV is inside, just beyond it is outside")
+    assert sa_cal.outside_step(np.array([-3.9e-3]), np.array([6e-3])) == 0
+    assert sa_cal.outside_step(np.array([-4.1e-3]), np.array([6e-3])) == 1
+    assert sa_cal.outside_step(np.array([4.1e-3]), np.array([6e-3])) == 1
 
 
 def test_turned_ramp_fails():
-    print("measuring a pre-trim ramp that turns over three times")
+    print("measuring a residual bisection whose +20 mV check reads low")
     with pytest.raises(sa_cal.MeasureError, match="turn over 3 times"):
         sa_cal.measure(CASES / "sa_cal_turned.txt")
 
@@ -89,14 +105,14 @@ def test_offset_refuses_a_ramp_out_of_order():
 
 def test_forced_code_must_reach_the_row():
     print("measuring a run whose row sees +14 where +15 is forced")
-    with pytest.raises(sa_cal.MeasureError, match="code 14"):
+    with pytest.raises(sa_cal.MeasureError, match="code (-)?14"):
         sa_cal.measure(CASES / "sa_cal_short_code.txt")
 
 
 def test_faults_are_counted():
     print("measuring a run with one undecided sample and one wrong code")
     figures = sa_cal.measure(CASES / "sa_cal_faults.txt")
-    check(figures, {"q_undecided": 1, "code_mismatch": 1})
+    check(figures, {"q_undecided": (1, 0), "code_mismatch": (1, 0)})
 
 
 def test_missing_file_fails(tmp_path):

@@ -60,5 +60,17 @@ def test_checkerboard_alternates_by_row_and_column():
 
 def test_writes_cover_both_patterns():
     writes = [cycle for cycle in schedule.cycles() if cycle.write and cycle.phase.startswith("write")]
-    assert len(writes) == 2 * schedule.WORDS + 2 * schedule.BITS
+    # both patterns, the walking one, and word 31 given the opposite of word 0
+    assert len(writes) == 2 * schedule.WORDS + 2 * schedule.BITS + 1
     assert {cycle.address for cycle in writes} == set(range(schedule.WORDS))
+
+
+def test_supply_reads_toggle_every_address_bit_with_opposite_data():
+    plan = schedule.cycles()
+    for phase, words in (("read alternating", {0, 1}), ("read alternating far", {0, schedule.WORDS - 1})):
+        reads = [cycle for cycle in plan if cycle.phase == phase]
+        print(f"{phase}: {len(reads)} reads of words {sorted({cycle.address for cycle in reads})}")
+        assert len(reads) == schedule.ALTERNATING_READS
+        assert {cycle.address for cycle in reads} == words
+        assert reads[0].data ^ reads[1].data == (1 << schedule.BITS) - 1
+        assert all(a.address != b.address for a, b in zip(reads, reads[1:]))

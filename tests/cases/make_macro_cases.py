@@ -20,6 +20,11 @@ STOP = 140e-9
 HERE = pathlib.Path(__file__).resolve().parent
 
 
+BLOCK_SHARES = {"i(v.xcore.vsup_control)": 0.2, "i(v.xcore.v.xcontrol.vsup_registers)": 0.05,
+                "i(v.xcore.vsup_decoder)": 0.1, "i(v.xcore.vsup_array)": 0.05,
+                "i(v.xcore.vsup_column)": 0.25, "i(v.xcore.vsup_sense)": 0.4}
+
+
 def short_plan():
     """Reset, two calibration cycles, two writes, two reads, two alternating reads."""
     rows = [("reset", False, 0, 0), ("calibration", False, 0, 0), ("calibration", False, 0, 0),
@@ -121,6 +126,9 @@ def case(access, splits):
     # core supply and read-current probes
     signals["i(vcore)"] = [(0.0, -300e-6), (79.5e-9, -300e-6), (79.6e-9, -100e-6), (100.5e-9, -100e-6),
                            (100.6e-9, -50e-6), (115e-9, -50e-6), (115.1e-9, -1e-6), (STOP, -1e-6)]
+    # each block's branch, a share of the core that sums to it in the reads
+    for name, share in BLOCK_SHARES.items():
+        signals[name] = [(time, current * share) for time, current in signals["i(vcore)"]]
     signals["i(vprobe_nominal)"] = [(0.0, -20e-6), (STOP, -20e-6)]
     signals["i(vprobe_access)"] = [(0.0, -18e-6), (STOP, -18e-6)]
     signals["i(vprobe_pulldown)"] = [(0.0, -19e-6), (STOP, -19e-6)]

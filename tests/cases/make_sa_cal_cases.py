@@ -4,118 +4,152 @@
 import pathlib
 
 import numpy as np
+
 HERE = pathlib.Path(__file__).resolve().parent
 T = 10e-9
 VDD = 1.2
 STEPS = 15
+STEP = 2.5e-3
+
+# Schedule of the testbench: phase numbers and bisection brackets in V of split
+IDLE, PRETRIM, CALIBRATE, RESIDUAL, SPLITS, SIDE = range(6)
+PRETRIM_BISECTION = (7, -80e-3, 80e-3)
+SIDE_BISECTION = (8, 26e-3, 190e-3)
+RESIDUAL_BISECTION = (7, -45e-3, 45e-3)
+CHECKS = [20e-3, -20e-3]
+
+
+def bisect(cycles, low, high, offset):
+    """Splits that a bisection tries, the decision being split > offset."""
+    splits = []
+    for _ in range(cycles):
+        split = (low + high) / 2
+        decision = split > offset
+        splits.append((split, decision))
+        if decision:
+            high = split
+        else:
+            low = split
+    return splits
+
 
 def build(path, amps, mismatch=False, undecided=False, turned=None, short_code=False, kick=False):
     pre = [a[0] * 1e-3 for a in amps]
     codes = [a[1] for a in amps]
-    step = 2.5e-3
-    post = [p + c * step for p, c in zip(pre, codes)]
+    post = [p + c * STEP for p, c in zip(pre, codes)]
     n = len(amps)
 
-    # Ramps placed so that every offset lies midway between two points
-    ramp1 = [x * 1e-3 for x in range(-8, 9, 2)]
-    plus = [x * 1e-3 for x in (-4, 0, 4, 31, 34, 43, 46, 60)]
-    minus = [x * 1e-3 for x in (-60, -44, -41, -32, -29, -4, 0, 4)]
-    fine = [x * 1e-3 for x in (2, -2, 1, -1, 0)]
-    levels = [20, 16, 12, 10, 8, 6, 5, 4, 3]
-    cycles = []  # (phase, split)
-    cycles.append((0, 0.0))
-    cycles += [(1, s) for s in ramp1]
-    cycles += [(5, s) for s in plus]
-    cycles += [(6, s) for s in minus]
+    # Each amplifier's tries, phase by phase, as the control script makes them
+    tries = []
+    for k in range(n):
+        pretrim = bisect(PRETRIM_BISECTION[0], *PRETRIM_BISECTION[1:], pre[k])
+        centre = np.mean([s for s, _ in pretrim[-1:]])
+        side_code = STEPS if centre < 0 else -STEPS
+        low, high = SIDE_BISECTION[1:]
+        if side_code < 0:
+            low, high = -high, -low
+        side = bisect(SIDE_BISECTION[0], low, high, pre[k] + side_code * STEP)
+        residual = bisect(RESIDUAL_BISECTION[0], *RESIDUAL_BISECTION[1:], post[k])
+        checks = [(split, (split > post[k]) != (k == 0 and split == turned)) for split in CHECKS]
+        tries.append((pretrim, side_code, side, residual, checks))
+
+    cycles = [(IDLE, None)]
+    cycles += [(PRETRIM, j) for j in range(PRETRIM_BISECTION[0])]
+    cycles += [(SIDE, j) for j in range(SIDE_BISECTION[0])]
     b1 = len(cycles)
-    cycles += [(2, 0.0)] * 8
-    for lv in levels:
-        cycles += [(4, lv * 1e-3), (4, -lv * 1e-3)]
-    cycles += [(3, s) for s in fine]
-    cycles.append((0, 0.0))
+    cycles += [(CALIBRATE, None)] * 8
+    cycles += [(RESIDUAL, j) for j in range(RESIDUAL_BISECTION[0])]
+    cycles += [(SPLITS, j) for j in range(len(CHECKS))]
+    cycles.append((IDLE, None))
     release = b1 * T + 7.5e-9
     ready_t = (b1 + 7) * T + 0.9e-9
     code_t = (b1 + 3) * T + 1.0e-9
+    side_start = (1 + PRETRIM_BISECTION[0]) * T + 0.2e-9
     sig = {}
-    def pw(name, points):
-        sig[name] = points
     end = len(cycles) * T
     e = 0.05e-9
-    def edges(values_at):  # list of (time, value) steps -> pwl points
-        pts = [(0.0, values_at[0][1])]
+
+    def edges(values_at):
+        points = [(0.0, values_at[0][1])]
         for t, v in values_at[1:]:
-            pts += [(t - e, pts[-1][1]), (t + e, v)]
-        pts.append((end, pts[-1][1]))
-        return pts
-    pw("vdd", [(0.0, VDD), (end, VDD)])
+            points += [(t - e, points[-1][1]), (t + e, v)]
+        points.append((end, points[-1][1]))
+        return points
+
+    sig["vdd"] = [(0.0, VDD), (end, VDD)]
     clk = [(0.0, 0.0)]
     sae = [(0.0, 0.0)]
     for i in range(len(cycles)):
         clk += [(i * T + 5e-9, VDD), ((i + 1) * T, 0.0)]
         sae += [(i * T + 6.2e-9, VDD), ((i + 1) * T + 0.2e-9, 0.0)]
-    pw("clk", edges(clk)); pw("sae", edges(sae))
-    pw("rst_n", edges([(0.0, 0.0), (release, VDD)]))
-    pw("cal", edges([(0.0, 0.0), (b1 * T + 20.9e-9, VDD), (ready_t, 0.0)]))
-    pw("ready", edges([(0.0, 0.0), (ready_t, VDD)]))
-    pw("phase", edges([(0.0, 0)] + [(i * T + 0.2e-9, ph) for i, (ph, _) in enumerate(cycles)]))
+    sig["clk"] = edges(clk)
+    sig["sae"] = edges(sae)
+    sig["rst_n"] = edges([(0.0, 0.0), (release, VDD)])
+    sig["cal"] = edges([(0.0, 0.0), (b1 * T + 20.9e-9, VDD), (ready_t, 0.0)])
+    sig["ready"] = edges([(0.0, 0.0), (ready_t, VDD)])
+    sig["phase"] = edges([(0.0, 0)] + [(i * T + 0.2e-9, ph) for i, (ph, _) in enumerate(cycles)])
     for k in range(n):
+        pretrim, side_code, side, residual, checks = tries[k]
         q = [(0.0, 0.0)]
         inp = [(0.0, VDD)]
         inn = [(0.0, VDD)]
-        for i, (ph, d) in enumerate(cycles):
+        for i, (ph, j) in enumerate(cycles):
             fire = i * T + 6.2e-9
-            off = pre[k] if fire < code_t else post[k]
-            if ph == 5:
-                off = pre[k] + STEPS * step
-            elif ph == 6:
-                off = pre[k] - STEPS * step
-            level = VDD if d > off else 0.0
-            if turned is not None and k == 0 and ph == 1 and abs(d - turned) < 1e-9:
-                level = VDD - level
+            split, decision = 0.0, post[k] > 0 if fire > code_t else pre[k] < 0
+            if ph == PRETRIM:
+                split, decision = pretrim[j]
+            elif ph == SIDE:
+                split, decision = side[j]
+            elif ph == RESIDUAL:
+                split, decision = residual[j]
+            elif ph == SPLITS:
+                split, decision = checks[j]
+            level = VDD if decision else 0.0
             if undecided and k == 0 and i == b1 + 1:
                 level = VDD / 2
             q.append((fire + 0.5e-9, level))
-            inp.append((i * T + 0.3e-9, VDD - max(0.0, -d)))
-            inn.append((i * T + 0.3e-9, VDD - max(0.0, d)))
+            inp.append((i * T + 5.3e-9, VDD - max(0.0, -split)))
+            inn.append((i * T + 5.3e-9, VDD - max(0.0, split)))
+
             # Kick both inputs down, unequally, from just before SAE's half-supply crossing
             if kick:
-                inp.append((fire + 0.04e-9, VDD - max(0.0, -d) - 0.3))
-                inn.append((fire + 0.04e-9, VDD - max(0.0, d) - 0.2))
-        pw(f"q{k}", edges(q)); pw(f"inp{k}", edges(inp)); pw(f"inn{k}", edges(inn))
-    # Row gates carry the forced codes in phases 5 and 6, the controller's codes elsewhere
-    forced_start = (b1 - len(plus) - len(minus)) * T + 0.2e-9
-    forced_turn = (b1 - len(minus)) * T + 0.2e-9
-    forced_end = b1 * T + 0.2e-9
+                inp.append((fire + 0.04e-9, VDD - max(0.0, -split) - 0.3))
+                inn.append((fire + 0.04e-9, VDD - max(0.0, split) - 0.2))
+        sig[f"q{k}"] = edges(q)
+        sig[f"inp{k}"] = edges(inp)
+        sig[f"inn{k}"] = edges(inn)
+
+    # Row gates carry each amplifier's forced code in the side phase, the controller's after
     for k in range(n):
+        side_code = tries[k][1]
         c = codes[k]
         bits = [1 if c > 0 else 0] + [(abs(c) >> b) & 1 for b in (3, 2, 1, 0)]
         for j, bit in zip((4, 3, 2, 1, 0), bits):
             line = 5 * k + j
-            high = 0.0 if short_code and k == n - 1 and j == 0 else VDD
-            plus_level = high if j < 4 else VDD
-            minus_level = high if j < 4 else 0.0
-            pw(f"trim{line}", edges([(0.0, 0.0), (forced_start, plus_level), (forced_turn, minus_level),
-                                     (forced_end, 0.0), (code_t, VDD * bit)]))
+            forced = VDD if j < 4 else (VDD if side_code > 0 else 0.0)
+            if short_code and k == n - 1 and j == 0:
+                forced = 0.0
+            sig[f"trim{line}"] = edges([(0.0, 0.0), (side_start, forced), (b1 * T + 0.2e-9, 0.0),
+                                        (code_t, VDD * bit)])
             report = [(0.0, 0.0), (code_t - 0.15e-9, VDD * bit)]
             if mismatch and k == n - 1 and j == 0:
                 flip = VDD * (1 - bit)
                 report += [((b1 + 4) * T + 0.85e-9, flip), ((b1 + 5) * T + 0.85e-9, VDD * bit)]
-            pw(f"xcal.t{line}_a", edges(report))
-    times = sorted({t for pts in sig.values() for t, _ in pts})
+            sig[f"xcal.t{line}_a"] = edges(report)
+
+    times = sorted({t for points in sig.values() for t, _ in points})
     names = list(sig)
-    cols = []
-    for name in names:
-        ts = [t for t, _ in sig[name]]; vs = [v for _, v in sig[name]]
-        cols.append(np.interp(times, ts, vs))
-    with open(path, "w") as f:
-        f.write(" time " + " ".join(names) + "\n")
+    columns = [np.interp(times, [t for t, _ in sig[name]], [v for _, v in sig[name]]) for name in names]
+    with open(path, "w") as handle:
+        handle.write(" time " + " ".join(names) + "\n")
         for i, t in enumerate(times):
-            f.write(f" {t:.8e} " + " ".join(f"{c[i]:.8e}" for c in cols) + "\n")
+            handle.write(f" {t:.8e} " + " ".join(f"{c[i]:.8e}" for c in columns) + "\n")
     print(f"wrote {path.name}: {len(cycles)} cycles, {n} amplifiers")
+
 
 build(HERE / "sa_cal_two.txt", [(7, -1), (-5, 2)])
 build(HERE / "sa_cal_two_swapped.txt", [(-5, 2), (7, -1)])
 build(HERE / "sa_cal_faults.txt", [(7, -1), (-5, 2)], mismatch=True, undecided=True)
-build(HERE / "sa_cal_turned.txt", [(7, -1), (-5, 2)], turned=2e-3)
+build(HERE / "sa_cal_turned.txt", [(7, -1), (-5, 2)], turned=CHECKS[0])
 build(HERE / "sa_cal_short_code.txt", [(7, -1), (-5, 2)], short_code=True)
 build(HERE / "sa_cal_kick.txt", [(7, -1), (-5, 2)], kick=True)
