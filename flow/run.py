@@ -18,6 +18,65 @@ PLATFORM = "ihp-sg13g2"
 DESIGN = "arnica_cal"
 THREADS = 2
 
+READ_BENCH = ROOT / "rtl/tests/arnica_cal_read.sv"
+READ_CYCLES = 200
+
+
+class ReadPhaseError(Exception):
+    pass
+
+
+def step(name, command, log, environment=None):
+    """Run one tool with its output in a log, and stop on a failure."""
+    print(f"  {name}, log in {log}", flush=True)
+    with open(log, "w") as channel:
+        try:
+            status = subprocess.run(command, stdout=channel, stderr=subprocess.STDOUT,
+                                    env=environment).returncode
+        except OSError as error:
+            raise ReadPhaseError(f"{name} could not start: {error}") from error
+    if status != 0:
+        raise ReadPhaseError(f"{name} stopped with status {status}, see {log}")
+    return log.read_text()
+
+
+def read_phase(flow_home, reports):
+    """Simulate the routed netlist through a read phase and report its power at three corners."""
+    results = WORK / "results" / PLATFORM / DESIGN / "base"
+    folder = WORK / "read"
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell"
+    platform_lib = flow_home / "platforms" / PLATFORM / "lib"
+    vcd = folder / "read.vcd"
+    report = reports / "6_read_power.rpt"
+    print(f"simulating {READ_CYCLES} read cycles of the routed netlist", flush=True)
+
+    # Compile the routed netlist with the kit's cell models
+    step("iverilog", ["iverilog", "-g2012", "-o", str(folder / "read.vvp"), str(READ_BENCH),
+                      str(results / "6_final.v"), str(kit / "verilog/sg13g2_stdcell.v"),
+                      str(kit / "verilog/sg13g2_udp.v")], folder / "iverilog.log")
+
+    # Run to READY, then dump the read phase
+    log = step("vvp", ["vvp", "-n", str(folder / "read.vvp"), f"+vcd={vcd}"], folder / "vvp.log")
+    if f"read_cycles = {READ_CYCLES}" not in log.splitlines() or not vcd.exists():
+        raise ReadPhaseError(f"the simulation did not finish its read phase, see {folder / 'vvp.log'}")
+
+    # Annotate the activity and report power at typ, slow and fast
+    environment = dict(os.environ,
+                       READ_POWER_TYP_LIB=str(kit / "lib/sg13g2_stdcell_typ_1p20V_25C.lib"),
+                       READ_POWER_SLOW_LIB=str(platform_lib / "sg13g2_stdcell_slow_1p08V_125C.lib"),
+                       READ_POWER_FAST_LIB=str(platform_lib / "sg13g2_stdcell_fast_1p32V_m40C.lib"),
+                       READ_POWER_NETLIST=str(results / "6_final.v"),
+                       READ_POWER_SDC=str(results / "6_1_fill.sdc"),
+                       READ_POWER_SPEF=str(results / "6_final.spef"),
+                       READ_POWER_VCD=str(vcd),
+                       READ_POWER_REPORT=str(report))
+    report.unlink(missing_ok=True)
+    step("sta", ["sta", "-no_init", "-no_splash", "-exit", str(ROOT / "flow/read_power.tcl")],
+         folder / "sta.log", environment)
+    return report
+
 
 def main():
     flow_home = os.environ.get("FLOW_HOME")
@@ -58,6 +117,17 @@ def main():
     except (OSError, flow_reports.ReportError) as error:
         print(f"flow reports unreadable: {error}")
         return 1
+
+    # Add the power of a read phase, with activity from the routed netlist's simulation
+    try:
+        report = read_phase(pathlib.Path(flow_home), reports)
+        figures.update(flow_reports.read_figures(report.read_text()))
+    except (OSError, ReadPhaseError, flow_reports.ReportError) as error:
+        print(f"read-phase power failed: {error}")
+        return 1
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"CPU time with the read phase: {usage.ru_utime:.0f} s user, {usage.ru_stime:.0f} s system",
+          flush=True)
 
     for name, value in figures.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
