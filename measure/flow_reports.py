@@ -4,6 +4,8 @@ import json
 import re
 
 CORNERS = ("slow", "fast")
+READ_CORNERS = ("typ", "slow", "fast")
+TYPICAL_SUPPLY = 1.2
 
 NUMBER = r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
 
@@ -13,7 +15,7 @@ class ReportError(Exception):
 
 
 def sections(text):
-    """Split the corner report at its '== heading' lines."""
+    """Split a report at its '== heading' lines."""
     found = {}
     heading = None
     for line in text.splitlines():
@@ -29,7 +31,7 @@ def sections(text):
 
 def section(found, name):
     if name not in found:
-        raise ReportError(f"no section '{name}' in the corner report")
+        raise ReportError(f"no section '{name}' in the report")
     return found[name]
 
 
@@ -76,6 +78,14 @@ def clock_to_output(paths):
     return max(delays)
 
 
+def total_power(table, where):
+    """Total power in W from the Total row of one report_power table."""
+    total = re.search(rf"^Total\s+{NUMBER}\s+{NUMBER}\s+{NUMBER}\s+({NUMBER})\s", table, re.M)
+    if not total:
+        raise ReportError(f"no Total row in the power table of {where}")
+    return float(total.group(1))
+
+
 def corner_power(finish, corner):
     """Total power in W of one corner's report_power table in the final report."""
     headings = list(re.finditer(r"^\S.* report_power\s*$", finish, re.M))
@@ -85,10 +95,42 @@ def corner_power(finish, corner):
     found = re.findall(rf"^Corner: {re.escape(corner)}\s*$(.*?)(?=^Corner: |\Z)", tables, re.M | re.S)
     if len(found) != 1:
         raise ReportError(f"no single power table for corner {corner}")
-    total = re.search(rf"^Total\s+{NUMBER}\s+{NUMBER}\s+{NUMBER}\s+({NUMBER})\s", found[0], re.M)
-    if not total:
-        raise ReportError(f"no Total row in the power table of corner {corner}")
-    return float(total.group(1))
+    return total_power(found[0], f"corner {corner}")
+
+
+def unannotated_pins(activity):
+    """Pins that read_vcd left at the default activity, after checking that it annotated any."""
+    counts = dict(re.findall(r"^(vcd|unannotated)\s+(\d+)\s*$", activity, re.M))
+    if "vcd" not in counts or "unannotated" not in counts:
+        raise ReportError("no vcd and unannotated counts in the activity section")
+    if int(counts["vcd"]) == 0:
+        raise ReportError("read_vcd annotated no pin")
+    return int(counts["unannotated"])
+
+
+def read_power(report):
+    """Read-phase power in W at each corner, every pin's activity taken from the simulation."""
+    found = sections(report)
+    unannotated = unannotated_pins(section(found, "activity"))
+    if unannotated:
+        raise ReportError(f"{unannotated} pins left at the default activity")
+    powers = {}
+    for corner in READ_CORNERS:
+        table = section(found, f"power {corner}")
+        if not re.search(r"^Group\s+Internal\s+Switching\s+Leakage\s+Total\s*$", table, re.M):
+            raise ReportError(f"power table of {corner} has no column heading")
+        powers[corner] = total_power(table, f"the read phase at {corner}")
+        if powers[corner] <= 0:
+            raise ReportError(f"read-phase power at {corner} is {powers[corner]} W")
+    return powers
+
+
+def read_figures(report):
+    """The read-phase figures, with the current drawn at the typical supply."""
+    powers = read_power(report)
+    result = {f"read_power_{corner}_uw": powers[corner] * 1e6 for corner in READ_CORNERS}
+    result["read_current_typ_ua"] = powers["typ"] / TYPICAL_SUPPLY * 1e6
+    return result
 
 
 def route_violations(metrics, drc):

@@ -77,3 +77,40 @@ def test_garbled_metrics_fail():
         flow_reports.route_violations('{"detailedroute__route__drc_errors": 0', "")
     with pytest.raises(flow_reports.ReportError):
         flow_reports.route_violations('{"detailedroute__route__drc_errors": 0}', "")
+
+
+READ_KNOWN = {
+    "read_power_typ_uw": 189.89,
+    "read_power_slow_uw": 149.06,
+    "read_power_fast_uw": 233.84,
+    "read_current_typ_ua": 158.2417,
+}
+
+
+def test_read_phase_known_answer():
+    print("measuring read_power.rpt, its corners out of order")
+    figures = flow_reports.read_figures(read("read_power.rpt")[0])
+    for name, value in READ_KNOWN.items():
+        print(f"  {name}: {figures[name]} against {value}")
+        assert figures[name] == pytest.approx(value, abs=1e-3), name
+
+
+@pytest.mark.parametrize("name", [
+    "read_power_no_fast.rpt",
+    "read_power_garbled_total.rpt",
+    "read_power_unannotated.rpt",
+])
+def test_broken_read_report_fails(name):
+    print(f"measuring {name}")
+    with pytest.raises(flow_reports.ReportError) as error:
+        flow_reports.read_figures(read(name)[0])
+    print(f"  refused: {error.value}")
+
+
+def test_read_report_without_activity_fails():
+    text = read("read_power.rpt")[0]
+    print("dropping the activity counts, then annotating no pin")
+    with pytest.raises(flow_reports.ReportError):
+        flow_reports.read_figures(text.replace("vcd          1189\nunannotated     0\n", ""))
+    with pytest.raises(flow_reports.ReportError):
+        flow_reports.read_figures(text.replace("vcd          1189", "vcd             0"))

@@ -82,6 +82,29 @@ def finish_report(slow_total, fast_total):
     return text + power_table("slow", slow_total) + power_table("fast", fast_total)
 
 
+def read_power_table(total):
+    return f"""Group                  Internal  Switching    Leakage      Total
+                          Power      Power      Power      Power (Watts)
+----------------------------------------------------------------
+Sequential           1.9209e-05 0.0000e+00 2.6421e-08 1.9236e-05  10.1%
+Combinational        2.0244e-05 3.0049e-05 5.7465e-08 5.0350e-05  26.5%
+Clock                9.7581e-05 2.2710e-05 1.6963e-08 1.2031e-04  63.4%
+Macro                0.0000e+00 0.0000e+00 0.0000e+00 0.0000e+00   0.0%
+Pad                  0.0000e+00 0.0000e+00 0.0000e+00 0.0000e+00   0.0%
+----------------------------------------------------------------
+Total                1.3703e-04 5.2759e-05 1.0085e-07 {total:.4e} 100.0%
+                          72.2%      27.8%       0.1%
+"""
+
+
+def read_power_report(totals, unannotated=()):
+    text = f"== activity\nvcd          1189\nunannotated {len(unannotated):>5}\nUnannotated pins:\n"
+    text += "".join(f"  {pin}\n" for pin in unannotated)
+    for corner, total in totals:
+        text += f"== power {corner}\n" + read_power_table(total)
+    return text
+
+
 def route_metrics(errors, antennas):
     return json.dumps({"detailedroute__route__drc_errors__iter:0": 109,
                        "detailedroute__route__drc_errors": errors,
@@ -115,6 +138,9 @@ def main():
     write("route_dirty.json", route_metrics(2, 1))
     write("route_dirty_drc.rpt", drc_report(2))
 
+    # read phase, typ between slow and fast, and written in another order than measured
+    write("read_power.rpt", read_power_report([("slow", 1.4906e-4), ("typ", 1.8989e-4), ("fast", 2.3384e-4)]))
+
     # garbled and short reports
     good = (HERE / "corners.rpt").read_text()
     write("corners_no_fast_hold.rpt", good.split("== hold fast")[0])
@@ -126,6 +152,11 @@ def main():
         "clk                                     0.4260", "Group                                    Slack\n" + "-" * 46))
     write("finish_no_total.rpt", (HERE / "finish.rpt").read_text().replace("Total                  3.15e-04",
                                                                             "Totals                 3.15e-04"))
+    read = (HERE / "read_power.rpt").read_text()
+    write("read_power_no_fast.rpt", read.split("== power fast")[0])
+    write("read_power_garbled_total.rpt", read.replace("1.0085e-07 1.8989e-04", "1.0085e-07 n/a"))
+    write("read_power_unannotated.rpt", read_power_report(
+        [("typ", 1.8989e-4), ("slow", 1.4906e-4), ("fast", 2.3384e-4)], ["_185_/Y", "clkbuf_0_gclk/X"]))
 
 
 if __name__ == "__main__":
