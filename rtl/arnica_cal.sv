@@ -19,6 +19,8 @@ module arnica_cal #(
   logic            run;
   logic            done;
   state_t          state;
+  logic            searching;
+  logic [AMPS-1:0] decision;
   logic [AMPS-1:0] sign;
   logic [3:0]      magnitude [AMPS];
   int              trial;
@@ -49,6 +51,13 @@ module arnica_cal #(
     endcase
   end
 
+  // Hold the decisions at zero outside the search
+  // Q toggles on every read, and the logic behind it would otherwise switch
+  // through the whole read phase although the search registers ignore it.
+  assign searching = run && state != DONE;
+
+  arnica_cal_hold #(.WIDTH(AMPS)) decision_hold (.d(q), .enable(searching), .q(decision));
+
   // Take one decision a cycle: sign first, then magnitude from the MSB
   // Reset is synchronous here: a warm reset must not move the codes under a
   // read in flight, so they return to zero only at a falling edge.
@@ -60,14 +69,14 @@ module arnica_cal #(
     end else begin
       case (state)
         SIGN: begin
-          sign <= q;
+          sign <= decision;
           for (int amp = 0; amp < AMPS; amp++) magnitude[amp] <= 4'b1000;
           state <= BIT3;
         end
         BIT3, BIT2, BIT1, BIT0: begin
           // Keep the trial bit while the amplifier still leans as in its first decision
           for (int amp = 0; amp < AMPS; amp++) begin
-            if (q[amp] != sign[amp]) magnitude[amp][trial] <= 1'b0;
+            if (decision[amp] != sign[amp]) magnitude[amp][trial] <= 1'b0;
             if (state != BIT0) magnitude[amp][trial - 1] <= 1'b1;
           end
           state <= state_t'(state + 3'd1);
@@ -92,5 +101,22 @@ module arnica_cal #(
   // from then on as calibration; READY and the codes wait for a falling edge.
   assign cal   = !run || !done;
   assign ready = done;
+
+endmodule
+
+// Decision hold gate
+// Keep this module whole in synthesis, so that the gate is not folded into the
+// logic behind it and Q does not reach that logic past it.
+
+(* keep_hierarchy *)
+module arnica_cal_hold #(
+  parameter int WIDTH = 8
+) (
+  input  logic [WIDTH-1:0] d,
+  input  logic             enable,
+  output logic [WIDTH-1:0] q
+);
+
+  assign q = d & {WIDTH{enable}};
 
 endmodule
