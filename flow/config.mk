@@ -31,6 +31,16 @@ export CTS_BUF_DISTANCE = 100
 # gate to the trim outputs by about 80 ps at the slow corner
 export CTS_BUF_LIST = sg13g2_buf_8
 
+# Build a tree for the gated clock only, and balance no latency across the gate.
+# CLK runs through every read, so any buffer on it draws current all the time:
+# balancing alone put ten buf_8 delay buffers there, 86 uW at typ. CLK now drives
+# the four clock inverters of the ungated registers and the clock gate directly,
+# and hold repair on the paths from the ungated registers, which switch only at
+# reset, absorbs the skew instead.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
+  -distance_between_buffers $(CTS_BUF_DISTANCE) -sink_clustering_size $(CTS_CLUSTER_SIZE) \
+  -buf_list $(CTS_BUF_LIST) -clk_nets gclk -no_insertion_delay
+
 # Put the tracks on the cells' grid, which the platform's own tracks miss
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
