@@ -3,6 +3,8 @@ Calibration controller verification
 
 The calibration controller ``arnica_cal`` runs one successive-approximation search for each of the eight sense amplifiers, all in parallel, on the falling edge of CLK. After reset release it synchronises reset through two flip-flops, takes the sign at code 0, then tries the magnitude bits from 3 down to 0 and keeps a bit while the amplifier still decides as it did for the sign. READY rises at the eighth falling edge after release, one falling edge after the last decision, and the search registers are clock-gated from then on. A low RST_N restarts the search at any time, including after READY.
 
+Q reaches the search logic through the decision hold gate, which takes each decision AND the search-running signal (synchronised reset released and the state short of DONE). After READY the logic behind Q holds still while Q toggles with every read, and during the search the decisions pass unchanged. The gate is a module of its own (``arnica_cal_hold``) with the ``keep_hierarchy`` attribute, because synthesis otherwise folds it into the logic behind it and Q reaches that logic again (failure note *Controller current in reads*).
+
 Two logic simulations check the controller. Both run on the RTL alone, with no process, supply or temperature, so their rows are judged at the typical corner only.
 
 .. list-table::
@@ -96,7 +98,7 @@ Both build under ``build/ctrl_tb`` and ``build/ctrl_reset``. The sign-off runs t
 Results
 -------
 
-The figures below come from one ``signoff sim`` run of each bench at tt on the RTL as committed.
+The figures below come from one ``signoff run`` at tt, on 4c4d69b, of a development configuration that holds both benches, the controller's flow and the fault ``gate_enable``.
 
 .. list-table::
    :header-rows: 1
@@ -114,4 +116,4 @@ The figures below come from one ``signoff sim`` run of each bench at tt on the R
 Planted fault
 -------------
 
-The fault ``gate_enable`` (``tests/faults/gate_enable.patch``) enables the clock gate of the search registers by the search state alone, without the synchronised reset. This is the case that review item R3 warns of. After READY the gate then stays shut through a warm reset, and READY returns three falling edges after release with the old codes. ``signoff run`` of the fault on a configuration that lists it alone reported it caught by ``spec:ctrl_bench`` with 4,708 failures at tt. The start-up search passes under the fault, so only the searches that begin from READY catch it.
+The fault ``gate_enable`` (``tests/faults/gate_enable.patch``) enables the clock gate of the search registers by the search state alone, without the synchronised reset. This is the case that review item R3 warns of. After READY the gate then stays shut through a warm reset, and READY returns three falling edges after release with the old codes. ``signoff run`` of the fault on a configuration that lists it alone reported it caught by ``spec:ctrl_bench`` with 4,708 failures at tt. The start-up search passes under the fault, so only the searches that begin from READY catch it. With the decision hold gate in the RTL, the patch still applies, and the run in *Results* reported the fault caught with the same 4,708 failures.
