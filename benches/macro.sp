@@ -9,8 +9,15 @@
 .include $ROOT/build/netlist/macro_stimulus.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* Supply the core apart from the bench so that its current is measured alone.
+* Supply the core apart from the bench so that its current is measured alone
+* Each block's pin has a source of its own, so that its share is measured too. A zero-volt
+* source in series with a block's supply doubled the run time, so none is used.
 vcore VDDC 0 {vdd}
+vcore_registers VDDC_REG 0 {vdd}
+vcore_decoder VDDC_DEC 0 {vdd}
+vcore_array VDDC_ARRAY 0 {vdd}
+vcore_column VDDC_COL 0 {vdd}
+vcore_sense VDDC_SENSE 0 {vdd}
 vbench VDDB 0 {vdd}
 
 * input drivers: 1 kOhm source impedance into kit buffers
@@ -53,7 +60,7 @@ xcal CLK RST_N Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7
 + CAL READY VDDB 0 calibration
 xcore CLK CAL READY WE A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 TRIM8 TRIM9 TRIM10 TRIM11 TRIM12 TRIM13 TRIM14 TRIM15 TRIM16 TRIM17 TRIM18 TRIM19 TRIM20 TRIM21 TRIM22 TRIM23 TRIM24 TRIM25 TRIM26 TRIM27 TRIM28 TRIM29 TRIM30 TRIM31 TRIM32 TRIM33 TRIM34 TRIM35 TRIM36 TRIM37 TRIM38 TRIM39
-+ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 VDDC 0 arnica_core
++ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 VDDC 0 VDDC_REG VDDC_DEC VDDC_ARRAY VDDC_COL VDDC_SENSE arnica_core
 
 * output loads: a system flip-flop and 20 fF on every Q
 xload0 load0 CLK Q0 RST_N VDDB 0 sg13g2_dfrbpq_1
@@ -76,21 +83,22 @@ cload7 Q7 0 20f
 * read-current probes: nominal cell, access and pull-down devices 1 sigma slow
 * Keep the sizes equal to the bitcell's read stack (access 0.2/0.13, pull-down 0.5/0.13).
 * Sigma of threshold is 3.9 mV um over sqrt(W L): 24.2 mV for the access device, 15.3 mV for the pull-down.
+* mm_ok=0 keeps the probes out of a mismatch run, so their order stays defined.
 vprobe_nominal probe_bl_nominal 0 {vdd}
 vshift_a_nominal probe_wl_nominal VDDB 0
 vshift_d_nominal probe_g_nominal VDDB 0
-xprobe_a_nominal probe_bl_nominal probe_wl_nominal probe_q_nominal 0 sg13_lv_nmos w=0.2u l=0.13u as=0.052p ad=0.052p ps=0.92u pd=0.92u
-xprobe_d_nominal probe_q_nominal probe_g_nominal 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.13p ad=0.13p ps=1.52u pd=1.52u
+xprobe_a_nominal probe_bl_nominal probe_wl_nominal probe_q_nominal 0 sg13_lv_nmos w=0.2u l=0.13u as=0.052p ad=0.052p ps=0.92u pd=0.92u mm_ok=0
+xprobe_d_nominal probe_q_nominal probe_g_nominal 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.13p ad=0.13p ps=1.52u pd=1.52u mm_ok=0
 vprobe_access probe_bl_access 0 {vdd}
 vshift_a_access probe_wl_access VDDB -0.0242
 vshift_d_access probe_g_access VDDB 0
-xprobe_a_access probe_bl_access probe_wl_access probe_q_access 0 sg13_lv_nmos w=0.2u l=0.13u as=0.052p ad=0.052p ps=0.92u pd=0.92u
-xprobe_d_access probe_q_access probe_g_access 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.13p ad=0.13p ps=1.52u pd=1.52u
+xprobe_a_access probe_bl_access probe_wl_access probe_q_access 0 sg13_lv_nmos w=0.2u l=0.13u as=0.052p ad=0.052p ps=0.92u pd=0.92u mm_ok=0
+xprobe_d_access probe_q_access probe_g_access 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.13p ad=0.13p ps=1.52u pd=1.52u mm_ok=0
 vprobe_pulldown probe_bl_pulldown 0 {vdd}
 vshift_a_pulldown probe_wl_pulldown VDDB 0
 vshift_d_pulldown probe_g_pulldown VDDB -0.0153
-xprobe_a_pulldown probe_bl_pulldown probe_wl_pulldown probe_q_pulldown 0 sg13_lv_nmos w=0.2u l=0.13u as=0.052p ad=0.052p ps=0.92u pd=0.92u
-xprobe_d_pulldown probe_q_pulldown probe_g_pulldown 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.13p ad=0.13p ps=1.52u pd=1.52u
+xprobe_a_pulldown probe_bl_pulldown probe_wl_pulldown probe_q_pulldown 0 sg13_lv_nmos w=0.2u l=0.13u as=0.052p ad=0.052p ps=0.92u pd=0.92u mm_ok=0
+xprobe_d_pulldown probe_q_pulldown probe_g_pulldown 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.13p ad=0.13p ps=1.52u pd=1.52u mm_ok=0
 
 * Use KLU and the default relative tolerance: the macro's splits are tens of millivolts or more,
 * and the sense row's offsets are measured in the sense-row bench at a tighter tolerance.
@@ -108,8 +116,8 @@ set wr_vecnames
 
 save v(clk) v(rst_n) v(cal) v(ready) v(xcore.sae) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 save i(vcore) i(vprobe_nominal) i(vprobe_access) i(vprobe_pulldown)
-* each block's supply branch
-save i(v.xcore.vsup_control) i(v.xcore.v.xcontrol.vsup_registers) i(v.xcore.vsup_decoder) i(v.xcore.vsup_array) i(v.xcore.vsup_column) i(v.xcore.vsup_sense)
+* each block's own supply
+save i(vcore_registers) i(vcore_decoder) i(vcore_array) i(vcore_column) i(vcore_sense)
 save v(xcore.bl0) v(xcore.blb0) v(xcore.bl1) v(xcore.blb1) v(xcore.bl2) v(xcore.blb2) v(xcore.bl3) v(xcore.blb3) v(xcore.bl4) v(xcore.blb4) v(xcore.bl5) v(xcore.blb5) v(xcore.bl6) v(xcore.blb6) v(xcore.bl7) v(xcore.blb7)
 save v(xcore.sain0) v(xcore.sainb0) v(xcore.sain1) v(xcore.sainb1) v(xcore.sain2) v(xcore.sainb2) v(xcore.sain3) v(xcore.sainb3) v(xcore.sain4) v(xcore.sainb4) v(xcore.sain5) v(xcore.sainb5) v(xcore.sain6) v(xcore.sainb6) v(xcore.sain7) v(xcore.sainb7)
 save v(xcore.bl8) v(xcore.blb8) v(xcore.bl9) v(xcore.blb9) v(xcore.bl10) v(xcore.blb10) v(xcore.bl11) v(xcore.blb11) v(xcore.bl12) v(xcore.blb12) v(xcore.bl13) v(xcore.blb13) v(xcore.bl14) v(xcore.blb14) v(xcore.bl15) v(xcore.blb15)
@@ -117,7 +125,7 @@ save v(xcore.bl8) v(xcore.blb8) v(xcore.bl9) v(xcore.blb9) v(xcore.bl10) v(xcore
 tran 20p 2150n 0 1n
 rusage all
 option numdgt=7
-wrdata macro.txt v(clk) v(rst_n) v(cal) v(ready) v(xcore.sae) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) i(vcore) i(vprobe_nominal) i(vprobe_access) i(vprobe_pulldown) i(v.xcore.vsup_control) i(v.xcore.v.xcontrol.vsup_registers) i(v.xcore.vsup_decoder) i(v.xcore.vsup_array) i(v.xcore.vsup_column) i(v.xcore.vsup_sense) v(xcore.bl0) v(xcore.blb0) v(xcore.bl1) v(xcore.blb1) v(xcore.bl2) v(xcore.blb2) v(xcore.bl3) v(xcore.blb3) v(xcore.bl4) v(xcore.blb4) v(xcore.bl5) v(xcore.blb5) v(xcore.bl6) v(xcore.blb6) v(xcore.bl7) v(xcore.blb7) v(xcore.bl8) v(xcore.blb8) v(xcore.bl9) v(xcore.blb9) v(xcore.bl10) v(xcore.blb10) v(xcore.bl11) v(xcore.blb11) v(xcore.bl12) v(xcore.blb12) v(xcore.bl13) v(xcore.blb13) v(xcore.bl14) v(xcore.blb14) v(xcore.bl15) v(xcore.blb15) v(xcore.sain0) v(xcore.sainb0) v(xcore.sain1) v(xcore.sainb1) v(xcore.sain2) v(xcore.sainb2) v(xcore.sain3) v(xcore.sainb3) v(xcore.sain4) v(xcore.sainb4) v(xcore.sain5) v(xcore.sainb5) v(xcore.sain6) v(xcore.sainb6) v(xcore.sain7) v(xcore.sainb7)
+wrdata macro.txt v(clk) v(rst_n) v(cal) v(ready) v(xcore.sae) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) i(vcore) i(vprobe_nominal) i(vprobe_access) i(vprobe_pulldown) i(vcore_registers) i(vcore_decoder) i(vcore_array) i(vcore_column) i(vcore_sense) v(xcore.bl0) v(xcore.blb0) v(xcore.bl1) v(xcore.blb1) v(xcore.bl2) v(xcore.blb2) v(xcore.bl3) v(xcore.blb3) v(xcore.bl4) v(xcore.blb4) v(xcore.bl5) v(xcore.blb5) v(xcore.bl6) v(xcore.blb6) v(xcore.bl7) v(xcore.blb7) v(xcore.bl8) v(xcore.blb8) v(xcore.bl9) v(xcore.blb9) v(xcore.bl10) v(xcore.blb10) v(xcore.bl11) v(xcore.blb11) v(xcore.bl12) v(xcore.blb12) v(xcore.bl13) v(xcore.blb13) v(xcore.bl14) v(xcore.blb14) v(xcore.bl15) v(xcore.blb15) v(xcore.sain0) v(xcore.sainb0) v(xcore.sain1) v(xcore.sainb1) v(xcore.sain2) v(xcore.sainb2) v(xcore.sain3) v(xcore.sainb3) v(xcore.sain4) v(xcore.sainb4) v(xcore.sain5) v(xcore.sainb5) v(xcore.sain6) v(xcore.sainb6) v(xcore.sain7) v(xcore.sainb7)
 .endc
 
 .end

@@ -23,7 +23,7 @@ xdrv_high HIGH high_in VDDB 0 sg13g2_buf_2
 xcore LOW HIGH LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW
 + LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW
 + LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW
-+ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 VDDC 0 arnica_core
++ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 VDDC 0 VDDC VDDC VDDC VDDC VDDC arnica_core
 
 * Load each Q with 20 fF
 cload0 Q0 0 20f

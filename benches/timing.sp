@@ -65,7 +65,7 @@ xdrv_cal cal cal_in vddb 0 sg13g2_buf_2
 * Blocks under test
 xcontrol clk cal we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 ar1 ar2 ar3 ar4
 + dr0 dr1 dr2 dr3 dr4 dr5 dr6 dr7 pre_n eq_n wlen sae rsel0_n rsel1_n wsel0 wsel1 wen
-+ vddc 0 control
++ vddc 0 vddc control
 xdecoder ar1 ar2 ar3 ar4 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vddc 0 decoder
 
 * Load each wordline like 16 cells

@@ -16,9 +16,8 @@ RAIL_BAND = 0.1
 WEAK_SIGMA = 3
 CALIBRATING = ("reset", "calibration", "warm reset", "recalibration")
 ALTERNATING = ("read alternating", "read alternating far")
-BLOCKS = {"control": "i(v.xcore.vsup_control)", "registers": "i(v.xcore.v.xcontrol.vsup_registers)",
-          "decoder": "i(v.xcore.vsup_decoder)", "array": "i(v.xcore.vsup_array)",
-          "column": "i(v.xcore.vsup_column)", "sense": "i(v.xcore.vsup_sense)"}
+BLOCKS = {"control": "i(vcore)", "registers": "i(vcore_registers)", "decoder": "i(vcore_decoder)",
+          "array": "i(vcore_array)", "column": "i(vcore_column)", "sense": "i(vcore_sense)"}
 
 
 class MeasureError(Exception):
@@ -151,20 +150,17 @@ def weak_cell_ratio(waves):
     return ratio
 
 
-def average_current(waves, start, end, name="i(vcore)"):
-    """Mean current drawn from a supply branch between two times."""
+def average_current(waves, start, end, names=tuple(BLOCKS.values())):
+    """Mean current drawn from the named core supplies, all of them by default, between two times."""
     if not waves.time[0] <= start < end <= waves.time[-1]:
         raise MeasureError(f"{start * 1e9:.1f} to {end * 1e9:.1f} ns lies outside the run")
     grid = np.linspace(start, end, 2001)
-    current = -np.interp(grid, waves.time, waves[name])
+    current = -sum(np.interp(grid, waves.time, waves[name]) for name in names)
     return float(np.trapezoid(current, grid) / (end - start))
 
 
 def read_currents(waves, edges, plan, period):
-    """Mean core current over each alternating-read window, and each block's share in the larger.
-
-    The control branch includes the registers, so its share is given without them.
-    """
+    """Mean core current over each alternating-read window, and each block's share in the larger."""
     windows = {}
     for phase in ALTERNATING:
         cycles = [i for i, cycle in enumerate(plan) if cycle.phase == phase]
@@ -174,8 +170,7 @@ def read_currents(waves, edges, plan, period):
         raise MeasureError("the schedule has no alternating reads")
     totals = {phase: average_current(waves, *window) for phase, window in windows.items()}
     larger = max(totals, key=totals.get)
-    shares = {block: average_current(waves, *windows[larger], name) for block, name in BLOCKS.items()}
-    shares["control"] -= shares["registers"]
+    shares = {block: average_current(waves, *windows[larger], (name,)) for block, name in BLOCKS.items()}
     return totals, shares
 
 

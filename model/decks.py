@@ -186,7 +186,7 @@ def path(env):
         "vready READY 0 {vdd}",
         "xcore CLK CAL READY WE A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 "
         + " ".join("0" for _ in range(40)) + " "
-        + " ".join(f"Q{bit}" for bit in range(8)) + " vdd 0 arnica_core",
+        + " ".join(f"Q{bit}" for bit in range(8)) + " vdd 0 vdd vdd vdd vdd vdd arnica_core",
     ]
     lines += [f"cq{bit} Q{bit} 0 20f" for bit in range(8)]
     lines += [core_netlist(name) for name in ("arnica_core",) + NETLISTS]

@@ -1,23 +1,17 @@
 * arnica_core: array, periphery, timing and sense row
 
+* Each block has a supply pin of its own, all tied to VDD in the macro, so that a
+* testbench can read each block's share of the current. VDD feeds the control block.
+
 .subckt arnica_core CLK CAL READY WE A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 TRIM0 TRIM1 TRIM2 TRIM3
 + TRIM4 TRIM5 TRIM6 TRIM7 TRIM8 TRIM9 TRIM10 TRIM11 TRIM12 TRIM13 TRIM14 TRIM15 TRIM16 TRIM17 TRIM18 TRIM19 TRIM20 TRIM21 TRIM22 TRIM23
 + TRIM24 TRIM25 TRIM26 TRIM27 TRIM28 TRIM29 TRIM30 TRIM31 TRIM32 TRIM33 TRIM34 TRIM35 TRIM36 TRIM37 TRIM38 TRIM39 Q0 Q1 Q2 Q3
-+ Q4 Q5 Q6 Q7 VDD VSS
-
-* Supply each block through a branch of its own
-* The zero-volt sources carry no design function: they let a testbench read each
-* block's share of the supply current.
-vsup_control VDD VDD_CONTROL 0
-vsup_decoder VDD VDD_DECODER 0
-vsup_array VDD VDD_ARRAY 0
-vsup_column VDD VDD_COLUMN 0
-vsup_sense VDD VDD_SENSE 0
++ Q4 Q5 Q6 Q7 VDD VSS VDD_REG VDD_DECODER VDD_ARRAY VDD_COLUMN VDD_SENSE
 
 * registers, clocking and column select
 xcontrol CLK CAL WE A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7
 + AR1 AR2 AR3 AR4 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7
-+ PRE_N EQ_N WLEN SAE RSEL0_N RSEL1_N WSEL0 WSEL1 WEN VDD_CONTROL VSS control
++ PRE_N EQ_N WLEN SAE RSEL0_N RSEL1_N WSEL0 WSEL1 WEN VDD VSS VDD_REG control
 
 * row decoder and wordline drivers
 xdecoder AR1 AR2 AR3 AR4 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD_DECODER VSS decoder
@@ -45,8 +39,8 @@ xcolumn7 BL14 BLB14 BL15 BLB15 SAIN7 SAINB7 DR7 PRE_N EQ_N
 + RSEL0_N RSEL1_N WSEL0 WSEL1 WEN VDD_COLUMN VSS column
 
 * buffer READY into the sense row
-xth_0 READY READY_N VDD_CONTROL VSS inv
-xth_1 READY_N TH VDD_CONTROL VSS inv
+xth_0 READY READY_N VDD VSS inv
+xth_1 READY_N TH VDD VSS inv
 
 * sense row
 xsense SAIN0 SAINB0 SAIN1 SAINB1 SAIN2 SAINB2 SAIN3 SAINB3 SAIN4 SAINB4 SAIN5 SAINB5 SAIN6 SAINB6 SAIN7 SAINB7 SAE TH

@@ -1,7 +1,7 @@
 * Cycle control and input registers
 
 .subckt control CLK CAL WE A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 AR1 AR2 AR3 AR4 DR0 DR1 DR2
-+ DR3 DR4 DR5 DR6 DR7 PRE_N EQ_N WLEN SAE RSEL0_N RSEL1_N WSEL0 WSEL1 WEN VDD VSS
++ DR3 DR4 DR5 DR6 DR7 PRE_N EQ_N WLEN SAE RSEL0_N RSEL1_N WSEL0 WSEL1 WEN VDD VSS VDD_REG
 
 * Buffer the clock
 xclk_n_0 CLK CLK_N VDD VSS inv
@@ -16,8 +16,7 @@ xclkb_6 CLK_N CLKB VDD VSS inv
 xclkb_7 CLK_N CLKB VDD VSS inv
 
 * Register the inputs
-* The registers have a supply branch of their own, so that a testbench can read their share.
-vsup_registers VDD VDD_REG 0
+* The registers have a supply pin of their own, so that a testbench can read their share.
 xreg_a0 A0 CLKB A0R A0R_N VDD_REG VSS dff
 xreg_a1 A1 CLKB AR1 AR1_QN VDD_REG VSS dff
 xreg_a2 A2 CLKB AR2 AR2_QN VDD_REG VSS dff

@@ -198,6 +198,6 @@ def test_block_shares():
     assert result["idd_control_ua"] == pytest.approx(15.0, rel=0.01)
     print("a missing block branch fails")
     waves = read(CASES / "macro_worst_last.txt")
-    del waves.signals["i(v.xcore.vsup_sense)"]
+    del waves.signals["i(vcore_sense)"]
     with pytest.raises((macro.MeasureError, KeyError, WaveformError)):
         macro.figures(waves, cases.VDD, cases.short_plan(), cases.PERIOD, cases.STOP, cases.BITS)

@@ -20,9 +20,8 @@ STOP = 140e-9
 HERE = pathlib.Path(__file__).resolve().parent
 
 
-BLOCK_SHARES = {"i(v.xcore.vsup_control)": 0.2, "i(v.xcore.v.xcontrol.vsup_registers)": 0.05,
-                "i(v.xcore.vsup_decoder)": 0.1, "i(v.xcore.vsup_array)": 0.05,
-                "i(v.xcore.vsup_column)": 0.25, "i(v.xcore.vsup_sense)": 0.4}
+BLOCK_SHARES = {"i(vcore_registers)": 0.05, "i(vcore_decoder)": 0.1, "i(vcore_array)": 0.05,
+                "i(vcore_column)": 0.25, "i(vcore_sense)": 0.4}
 
 
 def short_plan():
@@ -126,9 +125,11 @@ def case(access, splits):
     # core supply and read-current probes
     signals["i(vcore)"] = [(0.0, -300e-6), (79.5e-9, -300e-6), (79.6e-9, -100e-6), (100.5e-9, -100e-6),
                            (100.6e-9, -50e-6), (115e-9, -50e-6), (115.1e-9, -1e-6), (STOP, -1e-6)]
-    # each block's branch, a share of the core that sums to it in the reads
+    # each block's own supply, a share of the whole; i(vcore) keeps the control block's
+    whole = signals["i(vcore)"]
     for name, share in BLOCK_SHARES.items():
-        signals[name] = [(time, current * share) for time, current in signals["i(vcore)"]]
+        signals[name] = [(time, current * share) for time, current in whole]
+    signals["i(vcore)"] = [(time, current * (1 - sum(BLOCK_SHARES.values()))) for time, current in whole]
     signals["i(vprobe_nominal)"] = [(0.0, -20e-6), (STOP, -20e-6)]
     signals["i(vprobe_access)"] = [(0.0, -18e-6), (STOP, -18e-6)]
     signals["i(vprobe_pulldown)"] = [(0.0, -19e-6), (STOP, -19e-6)]
