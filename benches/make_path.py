@@ -37,7 +37,7 @@ def core():
     yield "* control block, reads only, row 0"
     yield f"xcontrol CLK LOW LOW A0 LOW LOW LOW LOW {data}"
     yield f"+ AR1 AR2 AR3 AR4 {registered}"
-    yield "+ PRE_N EQ_N WLEN SAE RSEL0_N RSEL1_N WSEL0 WSEL1 WEN VDD VSS control"
+    yield "+ PRE_N EQ_N WLEN SAE RSEL0_N RSEL1_N WSEL0 WSEL1 WEN VDD VSS VDD control"
     yield ""
     yield "* decoder"
     yield f"xdecoder AR1 AR2 AR3 AR4 WLEN {wordlines} VDD VSS decoder"

@@ -15,8 +15,8 @@ CALIBRATION_CYCLES = 8
 # Bisection: cycles and the bracket of the kick level in V, positive when BLB drops
 # The kick couples about 0.18 of its level onto the floating bitline, so the
 # pre-trim bracket spans about +-80 mV of split and the side bracket 190 mV.
-PRETRIM = (7, -0.45, 0.45)
-SIDE = (8, 0.15, 1.05)
+PRETRIM = (6, -0.45, 0.45)
+SIDE = (7, 0.15, 1.05)
 RESIDUAL = (7, -0.25, 0.25)
 CHECKS = [0.11, -0.11]
 
@@ -39,8 +39,10 @@ calibrate = len(cycles)
 cycles += [(PHASE_CALIBRATE, 0)] * CALIBRATION_CYCLES
 cycles += [(PHASE_RESIDUAL, 0)] * RESIDUAL[0]
 cycles += [(PHASE_SPLITS, level) for level in CHECKS]
-cycles.append((IDLE, 0))
 END = len(cycles)
+
+# Run on past the last fall, where the last decision is read
+TAIL = 2
 BISECTED = (PHASE_PRETRIM, PHASE_SIDE, PHASE_RESIDUAL)
 
 
@@ -248,7 +250,7 @@ a("* Set trtol through xtrtol, since the XSPICE devices would cut it to 1")
 a("* At 30 SAE moves by less than 8 ps against trtol 7, and the splits read as SAE leaves")
 a("* ground by less than 0.2 mV. At 50 and above SAE moves by 12 ps or more.")
 a(f"set xtrtol={TRTOL}")
-a(f"tran 20p {ns(END * T)} 0 {MAX_STEP}")
+a(f"tran 20p {ns(END * T + TAIL)} 0 {MAX_STEP}")
 a("")
 a("* At each fall, take the decisions of the cycle that ends and set the next cycle's kicks")
 a("* Loosen trtol from each fall to just before the next rise, where nothing is decided.")

@@ -12,14 +12,14 @@ CASES = pathlib.Path(__file__).resolve().parent / "cases"
 # Two amplifiers: offsets +7 and -5 mV before trim, codes -1 and +2 at 2.5 mV a step,
 # so +4.5 and 0 mV after trim. Their own codes of -15 and +15 move them to -30.5 and
 # +32.5 mV, so the first has 30.5 mV left on its side. The bisections resolve the
-# pre-trim offsets to 1.25 mV, the side offsets to 0.64 mV and the residuals to 0.70 mV,
+# pre-trim offsets to 2.5 mV, the side offsets to 1.28 mV and the residuals to 0.70 mV,
 # and each figure is held to half of that. The first amplifier lies 3.25 mV beyond half
 # its step, and reads right only from the top of its last bracket (4.92 mV).
 EXPECTED = {
-    "pretrim_mv": (7.0, 0.63),
+    "pretrim_mv": (7.0, 1.25),
     "residual_mv": (4.5, 0.36),
-    "trim_step_mv": (2.5, 0.05),
-    "trim_margin_mv": (30.5, 0.33),
+    "trim_step_mv": (2.5, 0.13),
+    "trim_margin_mv": (30.5, 0.64),
     "min_split_mv": (4.92, 0.01),
     "residual_in_step": (1, 0),
     "cal_cycles": (7, 0),
@@ -50,12 +50,12 @@ def test_codes_and_signs():
     figures = sa_cal.measure(CASES / "sa_cal_two.txt")
     print(f"codes {figures['code_0']} and {figures['code_1']}")
     assert (figures["code_0"], figures["code_1"]) == (-1, 2)
-    assert figures["pretrim_0_mv"] == pytest.approx(7.0, abs=0.63)
-    assert figures["pretrim_1_mv"] == pytest.approx(-5.0, abs=0.63)
+    assert figures["pretrim_0_mv"] == pytest.approx(7.0, abs=1.26)
+    assert figures["pretrim_1_mv"] == pytest.approx(-5.0, abs=1.26)
     assert figures["residual_1_mv"] == pytest.approx(0.0, abs=0.36)
-    assert figures["side_0_mv"] == pytest.approx(-30.5, abs=0.33)
-    assert figures["side_1_mv"] == pytest.approx(32.5, abs=0.33)
-    assert figures["step_0_mv"] == pytest.approx(2.5, abs=0.07)
+    assert figures["side_0_mv"] == pytest.approx(-30.5, abs=0.64)
+    assert figures["side_1_mv"] == pytest.approx(32.5, abs=0.64)
+    assert figures["step_0_mv"] == pytest.approx(2.5, abs=0.13)
 
 
 def test_margin_on_the_needed_side():

@@ -13,8 +13,8 @@ STEP = 2.5e-3
 
 # Schedule of the testbench: phase numbers and bisection brackets in V of split
 IDLE, PRETRIM, CALIBRATE, RESIDUAL, SPLITS, SIDE = range(6)
-PRETRIM_BISECTION = (7, -80e-3, 80e-3)
-SIDE_BISECTION = (8, 26e-3, 190e-3)
+PRETRIM_BISECTION = (6, -80e-3, 80e-3)
+SIDE_BISECTION = (7, 26e-3, 190e-3)
 RESIDUAL_BISECTION = (7, -45e-3, 45e-3)
 CHECKS = [20e-3, -20e-3]
 
@@ -60,13 +60,12 @@ def build(path, amps, mismatch=False, undecided=False, turned=None, short_code=F
     cycles += [(CALIBRATE, None)] * 8
     cycles += [(RESIDUAL, j) for j in range(RESIDUAL_BISECTION[0])]
     cycles += [(SPLITS, j) for j in range(len(CHECKS))]
-    cycles.append((IDLE, None))
     release = b1 * T + 7.5e-9
     ready_t = (b1 + 7) * T + 0.9e-9
     code_t = (b1 + 3) * T + 1.0e-9
     side_start = (1 + PRETRIM_BISECTION[0]) * T + 0.2e-9
     sig = {}
-    end = len(cycles) * T
+    end = len(cycles) * T + 2e-9
     e = 0.05e-9
 
     def edges(values_at):
