@@ -144,3 +144,11 @@ rules:
 
 clean:
 	rm -rf build
+
+# Run one sense amplifier's offset and trim range over 100 mismatch samples at every
+# sign-off corner and crossing (outside CI), then write the table of doc/tile_montecarlo.rst.
+.PHONY: tile-montecarlo
+tile-montecarlo: xschem
+	signoff run -j 3 montecarlo/tile.toml | tee build/tile_montecarlo.log; \
+	  $(PYTHON) montecarlo/summary.py build/signoff/tile_montecarlo/spec/values.csv --page doc/tile_montecarlo.rst
+	@tail -1 build/tile_montecarlo.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || { echo "tile Monte Carlo failed"; exit 1; }
