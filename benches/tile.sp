@@ -126,13 +126,13 @@ while index < 3
       let level_n = vdd - step * (step gt 0)
       alter @vsplitp[pulse] = [ $&vdd $&level_p 0.4n 200p 200p 10n 20n ]
       alter @vsplitn[pulse] = [ $&vdd $&level_n 0.4n 200p 200p 10n 20n ]
-      tran 10p 3.5n 0 50p
+      tran 10p 5n 0 50p
       let vinp = -10
       let vinn = -10
       let decision = -10
       meas tran vinp find v(inp) when v(sae)=half rise=1
       meas tran vinn find v(inn) when v(sae)=half rise=1
-      meas tran decision find v(q) at=3.4n
+      meas tran decision find v(q) at=4.9n
       if (vinp < -1) | (vinn < -1) | (decision < -1)
         echo "error: a measure failed at code $&code, step $&step"
         quit 1
