@@ -6,7 +6,7 @@ In the tile Monte Carlo (100 samples a corner, schematic) the trim range over th
 Cause
 -----
 
-The step follows the input pair's overdrive, so it is smallest at slow transistors, low supply and cold (0.94 mV a step at ss_cold against 2.29 mV at ff_hot), while the offset sigma falls far less (3.6 mV against 5.6 mV). The mean offset of +1.5 to +3.3 mV comes from the built-in unit on X and uses up part of the side that code -15 reaches. Counting it, the covered range is 3.50 sigma at ss_cold and 4.29 sigma at sf_cold.
+The step follows the input pair's overdrive, so it is smallest at slow transistors, low supply and cold (0.94 mV a step at ss_cold against 2.29 mV at ff_hot), while the offset sigma falls far less (3.6 mV against 5.6 mV). The mean offset of +1.5 to +3.3 mV comes from the built-in unit on X (without mismatch the offset is +2.0 mV at tt and +1.1 mV at ss_cold, about 1.2 steps) and uses up part of the side that code -15 reaches. Counting it, the covered range is 3.50 sigma at ss_cold and 4.29 sigma at sf_cold.
 
 Fix
 ---
