@@ -95,13 +95,13 @@ while index < 3
   alter vtm1 dc = (floor(magnitude / 2) - 2 * floor(magnitude / 4)) * vdd
   alter vtm0 dc = (magnitude - 2 * floor(magnitude / 2)) * vdd
 
-  * Bracket code 0 within 30 mV, code +15 from 4 to 44 mV above it, and code -15
+  * Bracket code 0 within 30 mV, code +15 from 15 to 105 mV above it, and code -15
   * within 6 mV of the mirror of +15 through code 0
   let centre = 0
   let width = 0.03
   if index = 1
-    let centre = offsets[0] + 0.024
-    let width = 0.02
+    let centre = offsets[0] + 0.06
+    let width = 0.045
   end
   if index = 2
     let centre = 2 * offsets[0] - offsets[1]
