@@ -59,18 +59,18 @@ The generated paragraph after the table names the corner with the smallest range
    ==========  =======  ==========  =========  ============  =========  ===============  ==========  =============  ===============
    Corner      Samples  Sigma (mV)  Mean (mV)  Largest (mV)  Step (mV)  Least step (mV)  Range (mV)  Range / sigma  Covered (sigma)
    ==========  =======  ==========  =========  ============  =========  ===============  ==========  =============  ===============
-   tt          100      4.58        +2.43      12.51         1.667      1.640            24.8 (+)    5.43           4.97
-   ss_hot      100      4.48        +2.23      12.07         1.494      1.470            22.3 (+)    4.97           4.53
-   ff_hot      100      5.62        +3.32      15.35         2.288      2.219            34.1 (+)    6.07           5.55
-   sf_cold     100      3.73        +1.79      10.29         1.179      1.159            17.6 (+)    4.71           4.29
-   fs_hot      100      4.95        +2.54      13.39         1.686      1.659            25.1 (+)    5.08           4.63
-   ss_cold     100      3.64        +1.48      10.29         0.943      0.919            14.1 (+)    3.87           3.50
-   ff_low_hot  100      5.06        +2.78      13.45         1.848      1.825            27.5 (+)    5.44           4.96
-   ss_rc_fast  100      4.48        +2.23      12.07         1.494      1.470            22.3 (+)    4.97           4.53
-   ff_rc_slow  100      4.88        +2.81      13.36         1.947      1.917            29.0 (+)    5.94           5.44
+   tt          100      7.14        +2.60      20.35         4.751      4.678            70.9 (+)    9.93           9.67
+   ss_hot      100      6.96        +2.38      19.83         4.083      4.017            60.9 (+)    8.75           8.51
+   ff_hot      100      8.85        +3.74      22.90         7.013      6.813            104.5 (+)   11.81          11.53
+   sf_cold     100      6.09        +1.99      18.43         3.360      3.288            50.1 (+)    8.24           8.00
+   fs_hot      100      7.69        +2.69      21.49         4.691      4.624            69.9 (+)    9.09           8.86
+   ss_cold     100      5.94        +1.71      18.42         2.699      2.631            40.3 (+)    6.78           6.56
+   ff_low_hot  100      7.94        +3.03      21.50         5.402      5.315            80.5 (+)    10.15          9.89
+   ss_rc_fast  100      6.96        +2.38      19.83         4.083      4.017            60.9 (+)    8.75           8.51
+   ff_rc_slow  100      7.54        +3.01      21.12         5.732      5.640            85.5 (+)    11.34          11.07
    ==========  =======  ==========  =========  ============  =========  ===============  ==========  =============  ===============
 
-The smallest range over sigma is 3.87 at ss_cold, so the range does not cover 5 sigma there (14.1 mV against 5 x 3.64 mV).
+The smallest range over sigma is 6.78 at ss_cold, so the range covers 5 sigma there (40.3 mV against 5 x 5.94 mV).
 
 .. tile-montecarlo-table-end
 
