@@ -5,15 +5,15 @@ import sys
 
 # StrongARM sizes in um
 INPUT = (3.0, 0.5, 2)
-CROSS_N = (3.0, 0.5, 2)
+CROSS_N = (2.5, 0.5, 2)
 CROSS_P = (0.5, 0.26, 1)
 TAIL = (2.0, 0.13, 2)
-RESET = 0.5
-LOAD = (2.0, 1.0)
+RESET = 0.3
+LOAD = (1.7, 1.0)
 
 # Trim unit: switch width and gate capacitor width, length 0.13 um
 SWITCH = 0.15
-UNIT = 0.3
+UNIT = 0.22
 
 Z1, Z2 = 0.34, 0.38
 
@@ -90,18 +90,18 @@ device("n", "MINP", -300, -150, "INP", "X", "TAIL", "VSS", *INPUT,
        note="input pair: 1.5 um2, 3.2 mV a device; its gate charge sets the kickback on the bitlines")
 device("n", "MINN", 300, -150, "INN", "Y", "TAIL", "VSS", *INPUT, note="matched to MINP")
 device("n", "MXN", -300, -300, "OUTP", "OUTM", "X", "VSS", *CROSS_N,
-       note="cross-coupled NMOS: refers to the input at 0.8 to 1.3 of its threshold, so as large as the pair")
+       note="cross-coupled NMOS: refers to the input at 0.8 to 1.3 of its threshold; its gate is most of OUTP's charge")
 device("n", "MYN", 300, -300, "OUTM", "OUTP", "Y", "VSS", *CROSS_N, note="matched to MXN")
 device("p", "MXP", -300, -450, "OUTP", "OUTM", "VDD", "VDD", *CROSS_P,
        note="cross-coupled PMOS: refers to the input at 0.05 of its threshold, 0.26 um long against its length mismatch")
 device("p", "MYP", 300, -450, "OUTM", "OUTP", "VDD", "VDD", *CROSS_P, note="matched to MXP")
 device("p", "MRXO", -700, -450, "SAE", "OUTM", "VDD", "VDD", RESET,
-       note="resets OUTM while SAE is low, small because it barely refers to the input")
+       note="resets OUTM while SAE is low, least width that resets within the low phase")
 device("p", "MRYO", 700, -450, "SAE", "OUTP", "VDD", "VDD", RESET, note="as MRXO")
 device("p", "MRX", -700, -250, "SAE", "X", "VDD", "VDD", RESET, note="resets X, as MRXO")
 device("p", "MRY", 700, -250, "SAE", "Y", "VDD", "VDD", RESET, note="resets Y, as MRXO")
 device("n", "MFX", -700, -100, "X", "VSS", "VSS", "VSS", *LOAD,
-       note="fixed load on X: lowers the cross-coupled NMOS referral; with the unit it sets a step of 2.5 mV at ss, -40 C")
+       note="fixed load on X: most of X's charge; with the unit it sets a step of about 2.5 mV at ss, -40 C")
 device("n", "MFY", 700, -100, "Y", "VSS", "VSS", "VSS", *LOAD, note="matched to MFX")
 
 # Built-in offset
@@ -122,11 +122,11 @@ for side, row in (("X", 250), ("Y", 600)):
                else f"{weight} unit switches, one device with the units' own diffusions")
         device("n", f"MC{side}{bit}", x, row + 150, f"C{side}{bit}", "VSS", "VSS", "VSS",
                UNIT * weight, fingers=weight, units=True,
-               note="unit gate capacitor, twice the least width so that a switch alone makes about half a step" if bit == 0 and side == "X"
+               note="unit gate capacitor: 7 mV a step at ff_hot bounds the residual, 2.3 mV at ss, -40 C covers 5 sigma" if bit == 0 and side == "X"
                else f"{weight} unit capacitors, one device with the units' own diffusions")
     x = -1500 + 400 * 4
     device("p", f"MS{side}H", x, row, f"EN{side}_NH", side, f"C{side}H", "VDD", SWITCH,
-           note="half unit: a unit switch without its capacitor, 0.45 of a unit" if side == "X" else "as MSXH")
+           note="half unit: a unit switch without its capacitor, about half a unit" if side == "X" else "as MSXH")
 
 # Sign, magnitude and half-step decoding
 text(-1500, 1000, "Sign, magnitude and half-step decoding", 0.3)
@@ -154,13 +154,13 @@ device("p", "MLBP1", 1800, 0, "OPB", "LB", "VDD", "VDD", 1.2, note="as MLAP1")
 device("p", "MLBP2", 1800, 150, "QBI", "QI", "LB", "VDD", 1.2, note="as MLAP1")
 device("n", "MLBN1", 1800, 300, "OPB", "QI", "VSS", "VSS", 0.6, note="as MLAN1")
 device("n", "MLBN2", 2100, 300, "QBI", "QI", "VSS", "VSS", 0.3, note="as MLAN2")
-device("p", "MQP", 2200, -400, "QBI", "Q", "QP", "VDD", 3.0, note="Q driver for a flip-flop input and 20 fF, wide for its series partner")
-device("p", "MQPS", 2200, -550, "OPB", "QP", "VDD", "VDD", 3.0,
+device("p", "MQP", 2200, -400, "QBI", "Q", "QP", "VDD", 1.5, note="Q driver for a flip-flop input and 20 fF, wide for its series partner")
+device("p", "MQPS", 2200, -550, "OPB", "QP", "VDD", "VDD", 1.5,
        note="cuts the pull-up as soon as OPB rises, so MQNS can pull Q low without waiting for the latch")
-device("n", "MQN", 2200, -250, "QBI", "Q", "VSS", "VSS", 1.0, note="holds Q low through reset, a third of MQP")
-device("n", "MQNS", 2500, -250, "OPB", "Q", "VSS", "VSS", 1.0, note="pulls Q low straight from OPB, a stage ahead of the latch")
-device("p", "MQPD", 2500, -550, "OMB", "VDD", "VDD", "VDD", 3.0, note="dummy of MQPS on OMB: equal buffer loads keep the Miller kick on OUTM and OUTP equal")
-device("n", "MQND", 2800, -250, "OMB", "VSS", "VSS", "VSS", 1.0, note="dummy of MQNS on OMB")
+device("n", "MQN", 2200, -250, "QBI", "Q", "VSS", "VSS", 0.5, note="holds Q low through reset, a third of MQP")
+device("n", "MQNS", 2500, -250, "OPB", "Q", "VSS", "VSS", 0.5, note="pulls Q low straight from OPB, a stage ahead of the latch")
+device("p", "MQPD", 2500, -550, "OMB", "VDD", "VDD", "VDD", 1.5, note="dummy of MQPS on OMB: equal buffer loads keep the Miller kick on OUTM and OUTP equal")
+device("n", "MQND", 2800, -250, "OMB", "VSS", "VSS", "VSS", 0.5, note="dummy of MQNS on OMB")
 
 # Power-up state of the latch
 # No input sets the NOR latch at time zero, and the initial solution would
