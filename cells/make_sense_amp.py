@@ -9,7 +9,7 @@ CROSS_N = (2.5, 0.5, 2)
 CROSS_P = (0.5, 0.26, 1)
 TAIL = (2.0, 0.13, 2)
 RESET = 0.3
-LOAD = (1.7, 1.0)
+LOAD = (2.0, 1.0)
 
 # Trim unit: switch width and gate capacitor width, length 0.13 um
 SWITCH = 0.15
