@@ -86,11 +86,11 @@ x += 250
 
 nand3_replica("G1", x, last, "g1", "WLEN gate, 0.9/1.0 nand3 switched on its top input")
 x += 250
-inverter("W1", x, "g1", "w1", 2.7, 1.2, "WLEN driver at half scale: three 0.9/0.4 inverters")
+inverter("W1", x, "g1", "w1", 5.4, 2.4, "WLEN driver, six 0.9/0.4 inverters")
 x += 250
-dummy_gate("MPLW", x, -200, "w1", "p", 7.2, "VDD", "half of the 16 decoder nand3 inputs on WLEN, p side")
-dummy_gate("MNLW", x, 0, "w1", "n", 8.0, "VSS", "half of the 16 decoder nand3 inputs on WLEN, n side")
-mim("CW1", x, 250, "w1", 1.77, "half the WLEN wire, about 5 fF")
+dummy_gate("MPLW", x, -200, "w1", "p", 14.4, "VDD", "16 decoder nand3 inputs on WLEN, p side")
+dummy_gate("MNLW", x, 0, "w1", "n", 16.0, "VSS", "16 decoder nand3 inputs on WLEN, n side")
+mim("CW1", x, 250, "w1", 2.5, "WLEN wire, about 10 fF")
 x += 250
 
 # The SAE gate and driver in the control block stand in for the row nand3 and the

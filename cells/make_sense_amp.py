@@ -5,11 +5,11 @@ import sys
 
 # StrongARM sizes in um
 INPUT = (3.0, 0.5, 2)
-CROSS_N = (2.5, 0.5, 2)
+CROSS_N = (3.0, 0.5, 2)
 CROSS_P = (0.5, 0.26, 1)
 TAIL = (2.0, 0.13, 2)
-RESET = 0.3
-LOAD = (2.0, 1.0)
+RESET = 0.5
+LOAD = (2.5, 1.0)
 
 # Trim unit: switch width and gate capacitor width, length 0.13 um
 SWITCH = 0.15
@@ -90,18 +90,18 @@ device("n", "MINP", -300, -150, "INP", "X", "TAIL", "VSS", *INPUT,
        note="input pair: 1.5 um2, 3.2 mV a device; its gate charge sets the kickback on the bitlines")
 device("n", "MINN", 300, -150, "INN", "Y", "TAIL", "VSS", *INPUT, note="matched to MINP")
 device("n", "MXN", -300, -300, "OUTP", "OUTM", "X", "VSS", *CROSS_N,
-       note="cross-coupled NMOS: refers to the input at 0.8 to 1.3 of its threshold; its gate is most of OUTP's charge")
+       note="cross-coupled NMOS: refers to the input at 0.8 to 1.3 of its threshold, so as large as the pair")
 device("n", "MYN", 300, -300, "OUTM", "OUTP", "Y", "VSS", *CROSS_N, note="matched to MXN")
 device("p", "MXP", -300, -450, "OUTP", "OUTM", "VDD", "VDD", *CROSS_P,
        note="cross-coupled PMOS: refers to the input at 0.05 of its threshold, 0.26 um long against its length mismatch")
 device("p", "MYP", 300, -450, "OUTM", "OUTP", "VDD", "VDD", *CROSS_P, note="matched to MXP")
 device("p", "MRXO", -700, -450, "SAE", "OUTM", "VDD", "VDD", RESET,
-       note="resets OUTM while SAE is low, least width that resets within the low phase")
+       note="resets OUTM while SAE is low, small because it barely refers to the input")
 device("p", "MRYO", 700, -450, "SAE", "OUTP", "VDD", "VDD", RESET, note="as MRXO")
 device("p", "MRX", -700, -250, "SAE", "X", "VDD", "VDD", RESET, note="resets X, as MRXO")
 device("p", "MRY", 700, -250, "SAE", "Y", "VDD", "VDD", RESET, note="resets Y, as MRXO")
 device("n", "MFX", -700, -100, "X", "VSS", "VSS", "VSS", *LOAD,
-       note="fixed load on X: most of X's charge; with the unit it sets a step of about 2.5 mV at ss, -40 C")
+       note="fixed load on X: most of X's charge; against the unit it bounds the step at ff_hot for the residual")
 device("n", "MFY", 700, -100, "Y", "VSS", "VSS", "VSS", *LOAD, note="matched to MFX")
 
 # Built-in offset
@@ -122,7 +122,7 @@ for side, row in (("X", 250), ("Y", 600)):
                else f"{weight} unit switches, one device with the units' own diffusions")
         device("n", f"MC{side}{bit}", x, row + 150, f"C{side}{bit}", "VSS", "VSS", "VSS",
                UNIT * weight, fingers=weight, units=True,
-               note="unit gate capacitor: 7 mV a step at ff_hot bounds the residual, 2.3 mV at ss, -40 C covers 5 sigma" if bit == 0 and side == "X"
+               note="unit gate capacitor: about 5.5 mV a step at ff_hot and 2 mV at ss, -40 C" if bit == 0 and side == "X"
                else f"{weight} unit capacitors, one device with the units' own diffusions")
     x = -1500 + 400 * 4
     device("p", f"MS{side}H", x, row, f"EN{side}_NH", side, f"C{side}H", "VDD", SWITCH,

@@ -178,3 +178,53 @@ A clean-clone CI run of the first whole macro and a reading of its netlists, ben
      - minor
      - A walking one with its complement read in between, and the split on the amplifier inputs behind the mux.
      - ``checkerboard`` and ``function_tt`` count the walking-one reads. ``split_at_sae`` takes the smaller of the two splits.
+
+Review of the drawn row and the model
+-------------------------------------
+
+A clean-clone CI run of the macro with its drawn sense row, and a reading of the amplifier, testbenches, measurement, model, layout and controller, found W1 to W11. The plan's budgets for the amplifier (a pre-trim sigma of 5 mV and a step of 2.5 mV at ff_hot) were withdrawn with it, since they were never the specification's. W4 (the drawn tile), W5 (the model's error probability), W8 (READY through a reset) and W10 (floating nodes above the supply) are not fixed yet, and stand in ``signoff/pending`` where a row covers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Case
+     - Severity
+     - Fix
+     - Test or run
+   * - W1
+     - Calibration and a read see different amplifiers. The equaliser shorted both inputs through SAE in a calibration cycle, while each input floats on its own bitline in a read, and the sense-row testbench held its forced splits through 2 kOhm during SAE. Residuals were 3 to 5 times the half step.
+     - serious
+     - A calibration cycle is a read of a zero split: the equaliser lets go with precharge, no wordline rises, the mux selects column 0. The sense-row testbench sets its splits as a charge step on the floating bitlines as precharge lets go, and bisects each amplifier's offset before trim, at its cancelling code and after READY (``doc/failures/sa-cal-equaliser.rst``).
+     - ``sa_cal`` rows ``residual_offset``, ``min_split`` and the new project row ``residual_in_step`` (amplifiers more than 1 mV beyond half their own step), four samples at every corner. The timing testbench's ``cycle_checks`` requires the equaliser to release in a calibration cycle.
+   * - W2
+     - The trim range covered 3.6 sigma at sf_cold, and 2.6 sigma at ss transistors, 1.08 V and -40 C.
+     - serious
+     - The unit's weight against the fixed load was raised, which the specification's 5 mV of residual allows.
+     - ``make tile-montecarlo`` runs one tile over 100 samples at the five corners and the four crossings (``doc/tile_montecarlo.rst``). ``trim_covers`` in CI.
+   * - W3
+     - Each amplifier moved 0.33 pC a read, and the macro drew 350.3 uA at tt against 250 uA.
+     - serious
+     - The amplifier was resized for its charge (input pair 3/0.5 um, cross-coupled NMOS 2.5/0.5 um, fixed load 2/1 um, smaller resets and Q driver), the precharge devices were halved and the SAE chain's WLEN replica runs at half scale. The macro testbench reads each block's current from a supply pin of its own (``doc/failures/supply-current.rst``, ``doc/failures/block-supply-sources.rst``).
+     - ``supply_current`` at tt, with the block shares printed by the macro testbench and listed in the README.
+   * - W6
+     - The supply-current reads alternated words 0 and 1, so the address registers and predecoder never switched.
+     - minor
+     - The macro schedule also writes word 31 with the opposite of word 0 and alternates words 0 and 31. ``supply_current`` takes the larger window.
+     - ``tests/test_schedule.py`` checks both windows; the macro prints ``idd_read_near_ua`` and ``idd_read_far_ua``.
+   * - W7
+     - Pre-trim offsets were ladder midpoints, so anything from 9 to 17 mV read as 13 mV.
+     - minor
+     - Bisection, as in W1.
+     - ``pretrim_offset`` at every corner. ``tests/test_sa_cal.py`` holds each bisected figure to half its last bracket.
+   * - W9
+     - SAE follows the wordline by tens of picoseconds, and the split at SAE was never judged with path mismatch: 13.0 mV derated at sf_cold in one sample.
+     - serious
+     - The split stages of the SAE chain were slowed until the derated split held over 20 samples (``doc/failures/sense-enable-spread.rst``).
+     - The sense-enable path testbench (``benches/path.sp``) and its rows ``split_at_sae_path`` (sf_cold) and ``split_at_sae_path_ff_low`` (ff transistors at 1.08 V and 125 C), 20 samples each.
+   * - W11
+     - The supply current left the controller out, and its clock tree alone would have drawn about 400 uA with the flow's default activity.
+     - serious
+     - The controller's Q inputs are held while it does not search, and its clock tree is built on the gated clock alone (``doc/failures/controller-read-current.rst``).
+     - The project row ``ctrl_read_current`` (``ctrl_flow``, activity of a read phase from a simulation of the routed netlist, typical Liberty). The datasheet gives the total of core and controller.

@@ -13,7 +13,7 @@ Fix
 
 SAE rises at least 0.56 ns after CLK at every corner (timing testbench, ff_hot, schematic), so the codes only need to settle 4 ns before CLK rise plus 0.5 ns. The output delay is 3.5 ns, which left the slack at -0.05 ns. A clock tree of ``sg13g2_buf_8`` only, in place of the ``sg13g2_buf_4`` that the tree builder chose, shortened the clock path by about 80 ps, and the slack at the slow corner is now 4 ps. The 5 % derate, the 10 ns period and the 0.2 ns uncertainty are unchanged.
 
-Open
-----
+Later run
+---------
 
-The margin is too thin to survive much change of tool or placement. A real margin needs a design change. The codes can move to registers on the ungated clock with a load enable, so that their clock path skips the gate and the gated tree (about 0.4 ns at the slow corner), which gives up most of what the gate saves. Otherwise the trim network must settle in less than its 4 ns budget, which is a change in the sense row.
+Since CLK lost its own clock tree (``doc/failures/controller-read-current.rst``), the clock path to the search registers is about 0.2 ns shorter, and the flow run of 4c4d69b gave 0.146 ns of setup slack at the slow corner (0.188 ns on the TRIM outputs), so this margin is no longer the thinnest one.
