@@ -234,7 +234,7 @@ The error model (*Error and noise model*) predicts the probability that a read o
 Calibration controller
 ----------------------
 
-The controller is synthesisable SystemVerilog (``rtl/arnica_cal.sv``) and runs on the falling edge of CLK. Through the PDK's stock OpenROAD flow it routes with no violation in a core of 10,827 um2. Its setup and hold slack are 0.004 and 0.397 ns at the slow corner and 0.641 and 0.129 ns at the fast corner. The flow's power estimate, with the tool's default activity and the clock running, is 475 uW at the slow corner and 731 uW at the fast corner. It overstates the controller once READY has stopped the gated clock (*Controller flow*).
+The controller is synthesisable SystemVerilog (``rtl/arnica_cal.sv``) and runs on the falling edge of CLK. Through the PDK's stock OpenROAD flow it routes with no violation in a core of 11,329 um2. Its setup and hold slack are 0.146 and 0.414 ns at the slow corner and 0.552 and 0.143 ns at the fast corner. The flow's power estimate, with the tool's default activity and the clock running, is 367 uW at the slow corner and 560 uW at the fast corner, which overstates the controller once READY has stopped the gated clock. In a read phase at 100 MHz, with activity from a simulation of the routed netlist, the controller draws 27.2 uA at typ and 1.2 V (*Controller flow*, run of 4c4d69b). The macro's supply-current figures above are the core's alone, so add this to them for the whole macro.
 
 Layout
 ------

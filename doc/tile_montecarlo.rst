@@ -48,9 +48,9 @@ An amplifier with offset o can be trimmed to zero when -(reach of +15) <= o <= (
 Results
 -------
 
-The figures below come from one run of ``make tile-montecarlo`` on the schematic: 100 samples at each of the five sign-off corners and the four crossings, 900 runs in all, which ended ``SIGNOFF PASS`` with no unbracketed search and no undecided decision. The runs took 5,074 CPU seconds of analysis (5.6 s a run on average, 9.3 s at most) and 30 minutes on three cores. ss_hot and ss_rc_fast differ only in the passive corners, which the tile does not use, so their figures are equal.
+The figures below come from one run of ``make tile-montecarlo`` on the schematic of commit 2abd2ee, the resized amplifier (input pair 3/0.5 um, cross-coupled NMOS 3/0.5 um, fixed load 2.5/1 um, unit capacitor 0.22 um): 100 samples at each of the five sign-off corners and the four crossings, 900 runs in all, which ended ``SIGNOFF PASS`` with no unbracketed search and no undecided decision. The runs took 7,881 CPU seconds of analysis (8.8 s a run on average, 17.8 s at most) on three cores while other simulations shared the machine. ss_hot and ss_rc_fast differ only in their passive corners, which the tile does not use, so they agree.
 
-The generated paragraph after the table names the corner with the smallest range over sigma. In this run it is the ss_cold crossing (3.87), and among the sign-off corners it is sf_cold (4.71). Neither covers 5 sigma, and ss_hot falls just short (4.97). Counting the mean offset of about +1.5 to +3.3 mV, which uses up the side that code -15 reaches, only ff_hot and ff_rc_slow cover 5 sigma. Every one of the 900 samples can still be trimmed through zero (code +15 above and code -15 below zero); the closest is 3.8 mV inside the range at ss_cold.
+The smallest range over sigma is at the ss_cold crossing, 5.19, so the range covers 5 sigma where the step is smallest. Counting the mean offset of +1.5 mV there, which uses up part of the side that code -15 reaches, 4.98 sigma are covered on the weaker side. Among the sign-off corners the least is sf_cold, 6.36. Before the resize the same run gave 3.87 at ss_cold and 4.71 at sf_cold.
 
 .. tile-montecarlo-table-start
 
@@ -59,18 +59,18 @@ The generated paragraph after the table names the corner with the smallest range
    ==========  =======  ==========  =========  ============  =========  ===============  ==========  =============  ===============
    Corner      Samples  Sigma (mV)  Mean (mV)  Largest (mV)  Step (mV)  Least step (mV)  Range (mV)  Range / sigma  Covered (sigma)
    ==========  =======  ==========  =========  ============  =========  ===============  ==========  =============  ===============
-   tt          100      7.14        +2.60      20.35         4.751      4.678            70.9 (+)    9.93           9.67
-   ss_hot      100      6.96        +2.38      19.83         4.083      4.017            60.9 (+)    8.75           8.51
-   ff_hot      100      8.85        +3.74      22.90         7.013      6.813            104.5 (+)   11.81          11.53
-   sf_cold     100      6.09        +1.99      18.43         3.360      3.288            50.1 (+)    8.24           8.00
-   fs_hot      100      7.69        +2.69      21.49         4.691      4.624            69.9 (+)    9.09           8.86
-   ss_cold     100      5.94        +1.71      18.42         2.699      2.631            40.3 (+)    6.78           6.56
-   ff_low_hot  100      7.94        +3.03      21.50         5.402      5.315            80.5 (+)    10.15          9.89
-   ss_rc_fast  100      6.96        +2.38      19.83         4.083      4.017            60.9 (+)    8.75           8.51
-   ff_rc_slow  100      7.54        +3.01      21.12         5.732      5.640            85.5 (+)    11.34          11.07
+   tt          100      6.84        +2.26      19.40         3.538      3.477            52.8 (+)    7.72           7.47
+   ss_hot      100      6.65        +2.06      18.88         3.063      3.013            45.7 (+)    6.87           6.63
+   ff_hot      100      8.44        +3.19      21.66         5.220      5.071            77.9 (+)    9.23           8.95
+   sf_cold     100      5.83        +1.75      17.69         2.485      2.425            37.1 (+)    6.36           6.12
+   fs_hot      100      7.35        +2.32      20.66         3.518      3.464            52.5 (+)    7.14           6.90
+   ss_cold     100      5.74        +1.50      17.44         1.995      1.948            29.8 (+)    5.19           4.98
+   ff_low_hot  100      7.55        +2.62      20.59         4.027      3.961            60.1 (+)    7.95           7.70
+   ss_rc_fast  100      6.65        +2.06      18.88         3.063      3.013            45.7 (+)    6.87           6.63
+   ff_rc_slow  100      7.21        +2.61      20.04         4.239      4.167            63.2 (+)    8.77           8.50
    ==========  =======  ==========  =========  ============  =========  ===============  ==========  =============  ===============
 
-The smallest range over sigma is 6.78 at ss_cold, so the range covers 5 sigma there (40.3 mV against 5 x 5.94 mV).
+The smallest range over sigma is 5.19 at ss_cold, so the range covers 5 sigma there (29.8 mV against 5 x 5.74 mV).
 
 .. tile-montecarlo-table-end
 

@@ -45,7 +45,7 @@ Every figure below comes from one run of `.ci/run` in a fresh clone of commit cd
 | Model read-error probability of a word at the design's SAE delay | 1.5e-107 | 7.1e-70 | 1.6e-214 | 4.8e-53 | 8.1e-99 | below 1e-6 (stretch) |
 | Offset left by a calibration at the other extreme, worst of 4 samples (mV) | 9.9 | 11.8 | 8.5 | | | at most 5 (stretch, not met) |
 
-The drawn sense row (`signoff/sense_row.toml`, extracted, at tt, ss_hot and ff_hot) makes every decision right, turns over at code 0 within 1.75 to 4.75 mV (the schematic's built-in offset is 1.25 to 2.75 mV), steps its trim monotonically with the largest step at most 1.44 times the mean, and takes 1.18 to 1.95 ns from SAE to Q against the stretch target of 0.7 ns. It covers 8,002 um2 (`doc/layout.rst`). That configuration ended `SIGNOFF PASS`, with its planted layout fault caught. The controller's testbench and reset test report 0 failures and 0 unknown outputs. Through the kit's OpenROAD flow the controller routes with no violation, with setup and hold slack of 0.004 and 0.397 ns at the slow corner and 0.641 and 0.129 ns at the fast corner (`doc/controller_flow.rst`). The planted faults of `signoff/arnica.toml` (trim weighting, controller clock gate, bitcell access width) were all caught. The corner crossings are in `doc/crossings.rst`, the trim drift in `doc/trim_drift.rst` and the model in `doc/model.rst`.
+The drawn sense row (`signoff/sense_row.toml`, extracted, at tt, ss_hot and ff_hot) still carries the previous amplifier's sizes, so its LVS against the resized schematic fails and stands in `signoff/pending` with the planted layout fault that LVS catches. Its own rows, run on its extraction, still pass. It covers 8,002 um2 (`doc/layout.rst`). The controller's testbench and reset test report 0 failures and 0 unknown outputs. Through the kit's OpenROAD flow the controller routes with no violation, with setup and hold slack of 0.146 and 0.414 ns at the slow corner and 0.552 and 0.143 ns at the fast corner, and draws 27.2 uA at typ in a read phase at 100 MHz, which the macro's supply-current figure does not include (`doc/controller_flow.rst`, flow run of 4c4d69b). The corner crossings are in `doc/crossings.rst`, the tile Monte Carlo in `doc/tile_montecarlo.rst`, the trim drift in `doc/trim_drift.rst` and the model in `doc/model.rst`.
 
 In the run of cdcf41a each macro run took 2,965 to 3,287 s of analysis time for its 200 cycles, each sense-row run 521 to 876 s and each model run about 270 to 290 s, while up to 8 simulations shared 8 cores. The whole sign-off of both configurations, faults included, took 451 CPU minutes of user time (summed over every process by `make test`) in the run of cb44bfe, which ended `SIGNOFF PASS` for the sense row and `SIGNOFF OPEN` for the macro (509 in the run of cdcf41a, in which the model bench stopped at ff_hot). That is far above the 180 CPU minutes that a 2-core CI machine allows, so it would not fit such a machine's 120 minutes (`doc/failures/macro-run-time.rst`, `doc/failures/sa-cal-run-time.rst`).
 
@@ -67,7 +67,7 @@ make setup test
 
 `make setup` installs the Debian and Python packages that the build uses. CI runs `.ci/run`, which does the same and then prints the open items. `make test` also prints the CPU time of the whole sign-off, summed over every process.
 
-Runs outside CI are make targets: `make crossings` runs each block's shortest testbench at the corner crossings (results in `doc/crossings.rst`), and `make macro-mismatch` runs the macro with mismatch on every device at two seeds at ss_hot and fs_hot. `make layout` draws the sense row and `make rules` checks it.
+Runs outside CI are make targets: `make crossings` runs each block's shortest testbench at the corner crossings (results in `doc/crossings.rst`), `make macro-mismatch` runs the macro with mismatch on every device at two seeds at ss_hot and fs_hot, and `make tile-montecarlo` runs one sense amplifier's offset and trim range over 100 mismatch samples at the five corners and the four crossings (results in `doc/tile_montecarlo.rst`). `make layout` draws the sense row and `make rules` checks it.
 
 ### Macro with mismatch on every device
 
@@ -97,7 +97,7 @@ Two of the sampled runs ended with the measurement's error "read-current probes 
 | Q[7:0] | output | Read data, held until the next read. |
 | READY | output | High once calibration is done. Accesses before it are ignored. |
 
-The core registers CAL with A, D and WE at the rising edge of CLK, so a cycle is wholly a calibration cycle or wholly an access. In a calibration cycle no wordline rises, no write driver acts, the equaliser stays on through sense enable and the mux selects column 0. The controller samples Q and launches the next trial code at the falling edge of CLK, so a code has half a cycle to settle before the amplifier fires.
+The core registers CAL with A, D and WE at the rising edge of CLK, so a cycle is wholly a calibration cycle or wholly an access. In a calibration cycle no wordline rises, no write driver acts and the mux selects column 0, while precharge and the equaliser let go as in a read, so the cycle is a read of a zero split and the search cancels the offset that a read meets. The controller samples Q and launches the next trial code at the falling edge of CLK, so a code has half a cycle to settle before the amplifier fires.
 
 CAL rises as soon as RST_N is asserted and stays high until the search is done, so a write presented during reset never lands. The codes and READY change only at a falling edge of CLK, while the amplifiers are in reset. READY also drives the half-step input TH of every amplifier: the search decides at whole trim codes, and reads then take place half a step further on, which leaves at most half a step of offset. A pulse on RST_N at any time recalibrates without raising a wordline, so the array keeps its data. Use it after a large change of temperature or supply, because the trim step follows the input pair's overdrive and a code found cold is too weak hot.
 
@@ -118,4 +118,5 @@ In a read the wordline ends just after sense enable, which comes about 70 ps aft
 | tests/ | pytest tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | sign-off configuration, the locked limits and the open items |
 | crossings/ | configuration of the corner crossings, run outside CI |
+| montecarlo/ | configuration and summary of the tile Monte Carlo, run outside CI |
 | doc/ | design review, corner crossings, the sense-row layout, the controller, the model, trim drift and notes on design failures |
