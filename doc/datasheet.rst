@@ -70,11 +70,11 @@ Operating conditions
 Operation
 ---------
 
-A, D and WE are sampled at the rising edge of CLK together with the controller's CAL, so a cycle is wholly an access or wholly a calibration cycle. In a write the selected wordline stays on for the high phase and the write drivers pull one bitline of each selected pair to ground. In a read the wordline is a self-timed pulse that ends just after sense enable. The sense-enable path copies the wordline path, so SAE follows the wordline by about 70 ps at tt and the selected bitlines split by about 100 mV at most instead of swinging to ground. Q changes about 0.7 ns after SAE and holds its value until the next read.
+A, D and WE are sampled at the rising edge of CLK together with the controller's CAL, so a cycle is wholly an access or wholly a calibration cycle. In a write the selected wordline stays on for the high phase and the write drivers pull one bitline of each selected pair to ground. In a read the wordline is a self-timed pulse that ends just after sense enable. The sense-enable path copies the wordline path, so SAE follows the wordline by about 90 ps at tt and the selected bitlines split by about 140 mV at most instead of swinging to ground. Q changes about 0.7 ns after SAE and holds its value until the next read.
 
 After reset release the controller runs a successive-approximation search of five decisions for every amplifier in parallel. It samples Q and launches the next trial code at the falling edge of CLK, so a code has half a cycle to settle before the amplifier fires. When the search ends, READY rises and drives the half-step input of every amplifier, so reads take place half a step beyond the last decision and leave at most half a step of offset.
 
-A pulse on RST_N at any time recalibrates without raising a wordline, so the array keeps its data. CAL rises as soon as RST_N is asserted and stays high until the search is done, so a write presented during reset or calibration never lands. You should recalibrate after a large change of temperature or supply, because the trim step follows the input pair's overdrive: a calibration at one extreme of supply and temperature leaves up to 11.8 mV of offset at the other (*Trim drift after calibration*).
+A pulse on RST_N at any time recalibrates without raising a wordline, so the array keeps its data. CAL rises as soon as RST_N is asserted and stays high until the search is done, so a write presented during reset or calibration never lands. You should recalibrate after a large change of temperature or supply, because the trim step follows the input pair's overdrive: a calibration at one extreme of supply and temperature leaves up to 15.7 mV of offset at the other (*Trim drift after calibration*).
 
 .. image:: timing.png
    :width: 90 %
@@ -87,7 +87,7 @@ The diagram is drawn, not simulated. The simulated read below comes from the mac
 Characteristics
 ---------------
 
-Every figure below comes from one run of ``.ci/run`` in a fresh clone of commit cdcf41a with an empty HOME, except the model's rows, which come from the run of commit cb44bfe. The source column says whether a figure is simulated on the schematic, on the extracted layout or predicted by the model. The macro and sense-row testbenches simulate the schematic sense row with estimated wire loads, because the extracted row has not yet been run in them. Sense-row figures are taken over 4 mismatch samples of 8 amplifiers at each corner, and the read noise margin over 20 samples of the cell.
+Every figure below comes from one run of ``.ci/run`` in a fresh clone of commit 2abd2ee with an empty HOME, the resized sense amplifier. The supply current is the core's, for reads alternating words 0 and 31 (250.5 uA at tt for words 0 and 1); the controller adds 27.2 uA at typ (*Calibration controller*). The trim step is that of one amplifier from the trim testbench. The source column says whether a figure is simulated on the schematic, on the extracted layout or predicted by the model. The macro and sense-row testbenches simulate the schematic sense row with estimated wire loads, because the extracted row has not yet been run in them. Sense-row figures are taken over 4 mismatch samples of 8 amplifiers at each corner, and the read noise margin over 20 samples of the cell.
 
 .. list-table::
    :header-rows: 1
@@ -109,11 +109,11 @@ Every figure below comes from one run of ``.ci/run`` in a fresh clone of commit 
      - 0
      - schematic
    * - Read access, CLK to the last Q (ns)
-     - 1.56
-     - 2.51
-     - 1.27
-     - 1.92
-     - 2.05
+     - 1.39
+     - 2.23
+     - 1.09
+     - 1.75
+     - 1.82
      - at most 4
      - schematic
    * - Calibration, cycles from reset release to READY
@@ -125,67 +125,67 @@ Every figure below comes from one run of ``.ci/run`` in a fresh clone of commit 
      - at most 64
      - schematic and controller
    * - Supply current, alternating reads at 100 MHz (uA)
-     - 350.3
-     - 304.3
-     - 433.5
-     - 299.8
-     - 326.2
+     - 270.1
+     - 235.2
+     - 335.3
+     - 233.0
+     - 248.9
      - at most 250 at tt, not met
      - schematic
    * - Standby current, clock stopped (uA)
-     - 0.11
-     - 0.19
-     - 6.70
-     - 0.04
-     - 1.16
+     - 0.07
+     - 0.16
+     - 6.16
+     - 0.03
+     - 1.05
      - at most 2 at ff_hot, stretch, not met
      - schematic
    * - Bitline split at SAE, nominal cell, largest (mV)
-     - 95.4
-     - 76.7
-     - 90.1
-     - 72.0
-     - 84.8
+     - 138.8
+     - 110.9
+     - 130.3
+     - 107.4
+     - 127.0
      - at most 150
      - schematic
    * - Split at SAE, 3-sigma weak cell, least (mV)
-     - 50.7
-     - 39.0
-     - 38.3
-     - 37.4
-     - 45.6
+     - 78.9
+     - 66.2
+     - 74.8
+     - 62.2
+     - 70.9
      - at least 25
      - schematic
    * - Offset before trim, worst (mV)
-     - 13.0
-     - 13.6
-     - 24.4
-     - 13.5
-     - 13.3
+     - 14.2
+     - 14.4
+     - 23.3
+     - 14.2
+     - 13.7
      - reported
      - schematic
    * - Offset after calibration, worst (mV)
-     - 4.28
-     - 3.47
-     - 4.82
-     - 3.45
-     - 4.36
+     - 3.08
+     - 1.91
+     - 4.32
+     - 1.84
+     - 1.92
      - at most 5
      - schematic
    * - Smallest forced split read correctly, worst (mV)
-     - 4.7
-     - 4.0
-     - 5.2
-     - 3.9
+     - 3.6
+     - 2.5
      - 4.8
+     - 2.4
+     - 2.5
      - at most 20
      - schematic
    * - Trim step (mV)
-     - 1.53
-     - 1.34
-     - 2.32
-     - 1.05
-     - 1.53
+     - 3.31
+     - 2.86
+     - 5.20
+     - 2.30
+     - 3.29
      -
      - schematic
    * - Read noise margin at 1.08 V, least (mV)
@@ -197,19 +197,19 @@ Every figure below comes from one run of ``.ci/run`` in a fresh clone of commit 
      - at least 120
      - schematic
    * - Model access time against the transistors (%)
-     - 6.1
-     - 6.7
-     - 2.9
-     - 5.0
-     - 8.4
+     - 2.8
+     - 4.4
+     - 2.4
+     - 3.5
+     - 3.9
      - at most 10
      - model and schematic
    * - Read-error probability of a word at the design's SAE delay
-     - 1.5e-107
-     - 7.1e-70
-     - 1.6e-214
-     - 4.8e-53
-     - 8.1e-99
+     - 9.7e-107
+     - 2.4e-69
+     - 3.4e-211
+     - 6.3e-53
+     - 4.0e-98
      - below 1e-6, stretch
      - model
 
@@ -239,7 +239,7 @@ The controller is synthesisable SystemVerilog (``rtl/arnica_cal.sv``) and runs o
 Layout
 ------
 
-The sense row is drawn: eight tiles of 6.0 by 157.5 um at the column pitch, 8,002 um2 in all. It passes the PDK's DRC with no error and matches the schematic in LVS. Its extracted netlist, simulated alone at tt, ss_hot and ff_hot, makes every decision right, turns over at code 0 within 1.75 to 4.75 mV (the schematic's built-in offset is 1.25 to 2.75 mV) and steps its trim monotonically, with the largest step at most 1.44 times the mean. It takes 1.18 to 1.95 ns from SAE to Q, against 0.72 to 1.13 ns for the schematic. The array, the periphery and the controller are not drawn.
+The sense row is drawn: eight tiles of 6.0 by 157.5 um at the column pitch, 8,002 um2 in all. It passes the PDK's DRC with no error. It was drawn for the previous sizes of the amplifier and does not match the resized schematic in LVS until it is redrawn. Its extracted netlist, simulated alone at tt, ss_hot and ff_hot, makes every decision right, turns over at code 0 within 1.75 to 4.75 mV (the schematic's built-in offset is 1.25 to 2.75 mV) and steps its trim monotonically, with the largest step at most 1.44 times the mean. It takes 1.18 to 1.95 ns from SAE to Q, against 0.72 to 1.13 ns for the schematic. The array, the periphery and the controller are not drawn.
 
 .. image:: sense_row.png
    :width: 20 %
@@ -247,12 +247,14 @@ The sense row is drawn: eight tiles of 6.0 by 157.5 um at the column pitch, 8,00
 What is not met or not run
 --------------------------
 
-- The supply current at tt is 360.8 uA against 250 uA. The eight amplifiers alone draw 258 to 277 uA at 100 MHz (*Supply current over the limit at tt*).
-- The standby current at ff_hot is 7.0 uA against the stretch goal of 2 uA.
+- The supply current at tt is 270.1 uA for the core against 250 uA, and about 297 uA with the controller. The sense row draws 123.0 uA of it and the control block 93.5 uA (*Supply current over the limit at tt*).
+- One amplifier at tt and one at ff_hot end more than 1 mV beyond half their own trim step, because the half step that TH adds is about 0.6 of the weight-1 step (*Residual beyond half a step at ff_hot*).
+- The drawn sense row keeps the previous amplifier's sizes, so it no longer matches the schematic in LVS.
+- The standby current at ff_hot is 6.16 uA against the stretch goal of 2 uA.
 - The extracted sense row has not been run in the macro and calibration testbenches, so the figures above are on the schematic row. The drawn row is 1.7 times slower from SAE to Q.
-- The calibration at one extreme of supply and temperature leaves up to 11.8 mV at the other, against the stretch goal of 5 mV. Recalibrate after such a change.
+- The calibration at one extreme of supply and temperature leaves up to 15.7 mV at the other, against the stretch goal of 5 mV. Recalibrate after such a change.
 - The macro runs without mismatch in CI. With mismatch on every device at two seeds at ss_hot and fs_hot (outside CI, see the README) every run that ran to the end read 0 errors, and one run that the trapezoidal method had stopped ran through with Gear.
 - The model leaves out the kickback of the amplifiers onto the bitlines, so its split at SAE is larger than the macro's.
 - Setup and hold times of A, D and WE against CLK have not been characterised. The testbenches change them at the falling edge of CLK before their cycle, half a cycle ahead.
 
-The plots are made by ``python3 doc/plots.py RUN`` from the run folder of ``signoff run signoff/arnica.toml`` (``build/signoff/arnica``). The ones shown come from the run of cdcf41a named above, except the error probability (see above) and the layout picture, which ``layout/plot_row.py`` makes from the drawn row.
+The plots are made by ``python3 doc/plots.py RUN`` from the run folder of ``signoff run signoff/arnica.toml`` (``build/signoff/arnica``). The ones shown come from the run of 2abd2ee named above, except the error probability (see above) and the layout picture, which ``layout/plot_row.py`` makes from the drawn row.

@@ -197,17 +197,17 @@ A clean-clone CI run of the macro with its drawn sense row, and a reading of the
      - Calibration and a read see different amplifiers. The equaliser shorted both inputs through SAE in a calibration cycle, while each input floats on its own bitline in a read, and the sense-row testbench held its forced splits through 2 kOhm during SAE. Residuals were 3 to 5 times the half step.
      - serious
      - A calibration cycle is a read of a zero split: the equaliser lets go with precharge, no wordline rises, the mux selects column 0. The sense-row testbench sets its splits as a charge step on the floating bitlines as precharge lets go, and bisects each amplifier's offset before trim, at its cancelling code and after READY (``doc/failures/sa-cal-equaliser.rst``).
-     - ``sa_cal`` rows ``residual_offset``, ``min_split`` and the new project row ``residual_in_step`` (amplifiers more than 1 mV beyond half their own step), four samples at every corner. The timing testbench's ``cycle_checks`` requires the equaliser to release in a calibration cycle.
+     - ``sa_cal`` rows ``residual_offset``, ``min_split`` and the new project row ``residual_in_step`` (amplifiers more than 1 mV beyond half their own step), four samples at every corner. In the clean-clone CI run of 2abd2ee the worst residual is 1.84 to 4.32 mV over the corners, but ``residual_in_step`` counts one amplifier at tt and one at ff_hot and stays in ``signoff/pending`` (``doc/failures/residual-in-step.rst``). The timing testbench's ``cycle_checks`` requires the equaliser to release in a calibration cycle.
    * - W2
      - The trim range covered 3.6 sigma at sf_cold, and 2.6 sigma at ss transistors, 1.08 V and -40 C.
      - serious
      - The unit's weight against the fixed load was raised, which the specification's 5 mV of residual allows.
-     - ``make tile-montecarlo`` runs one tile over 100 samples at the five corners and the four crossings (``doc/tile_montecarlo.rst``). ``trim_covers`` in CI.
+     - ``make tile-montecarlo`` runs one tile over 100 samples at the five corners and the four crossings: 5.19 sigma of range at the ss_cold crossing, where the step is smallest, and 4.98 sigma beyond the mean offset there (``doc/tile_montecarlo.rst``, run of 2abd2ee). ``trim_covers`` in CI: at least 21.1 mV of range left (sf_cold).
    * - W3
      - Each amplifier moved 0.33 pC a read, and the macro drew 350.3 uA at tt against 250 uA.
      - serious
      - The amplifier was resized for its charge (input pair 3/0.5 um, cross-coupled NMOS 2.5/0.5 um, fixed load 2/1 um, smaller resets and Q driver), the precharge devices were halved and the SAE chain's WLEN replica runs at half scale. The macro testbench reads each block's current from a supply pin of its own (``doc/failures/supply-current.rst``, ``doc/failures/block-supply-sources.rst``).
-     - ``supply_current`` at tt, with the block shares printed by the macro testbench and listed in the README.
+     - ``supply_current`` at tt, with the block shares printed by the macro testbench and listed in the README. Not met: 270.1 uA for words 0 and 31 in the CI run of 2abd2ee (sense row 123.0, control block 93.5 uA), so the row stays in ``signoff/pending``.
    * - W6
      - The supply-current reads alternated words 0 and 1, so the address registers and predecoder never switched.
      - minor
@@ -222,9 +222,9 @@ A clean-clone CI run of the macro with its drawn sense row, and a reading of the
      - SAE follows the wordline by tens of picoseconds, and the split at SAE was never judged with path mismatch: 13.0 mV derated at sf_cold in one sample.
      - serious
      - The split stages of the SAE chain were slowed until the derated split held over 20 samples (``doc/failures/sense-enable-spread.rst``).
-     - The sense-enable path testbench (``benches/path.sp``) and its rows ``split_at_sae_path`` (sf_cold) and ``split_at_sae_path_ff_low`` (ff transistors at 1.08 V and 125 C), 20 samples each.
+     - The sense-enable path testbench (``benches/path.sp``) and its rows ``split_at_sae_path`` (sf_cold) and ``split_at_sae_path_ff_low`` (ff transistors at 1.08 V and 125 C), 20 samples each: at least 28.9 and 35.1 mV in the CI run of 2abd2ee.
    * - W11
      - The supply current left the controller out, and its clock tree alone would have drawn about 400 uA with the flow's default activity.
      - serious
      - The controller's Q inputs are held while it does not search, and its clock tree is built on the gated clock alone (``doc/failures/controller-read-current.rst``).
-     - The project row ``ctrl_read_current`` (``ctrl_flow``, activity of a read phase from a simulation of the routed netlist, typical Liberty). The datasheet gives the total of core and controller.
+     - The project row ``ctrl_read_current`` (``ctrl_flow``, activity of a read phase from a simulation of the routed netlist, typical Liberty), at most 40 uA: 27.2 uA in the CI run of 2abd2ee. The datasheet gives the total of core and controller, about 297 uA at tt, which is not within 250 uA.

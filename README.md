@@ -21,33 +21,50 @@ The datasheet is `doc/datasheet.rst`, with its plots drawn by `make plots` from 
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` in a fresh clone of commit cdcf41a with an empty HOME, on 8 cores, except the model's two rows, which come from the run of commit cb44bfe (the same design, with the model's short macro read integrated by the trapezoidal method after Gear stopped it at ff_hot in the first run). The macro testbench integrates with Gear (`doc/failures/macro-trapezoidal-ringing.rst`). The macro, sense-row and model testbenches simulate the schematic sense row. The drawn row passes DRC, LVS and its own rows, but it has not yet been run in the macro and sense-row testbenches, so it stands in `signoff/pending`. The sense-row figures are over four mismatch samples of eight amplifiers at each corner. A figure that misses its limit is listed in `signoff/pending` with its reason.
+Every figure below comes from one run of `.ci/run` in a fresh clone of commit 2abd2ee with an empty HOME, on 8 cores, while three other simulations shared the machine. That run ended `SIGNOFF OPEN` for the sense row and `SIGNOFF FAIL` for the macro, only because the planted trim-weighting fault no longer applied to the resized amplifier's schematic. The fault was retargeted in the next commit, and `signoff run signoff/arnica.toml --only faults` then caught it at every corner. The macro testbench integrates with Gear (`doc/failures/macro-trapezoidal-ringing.rst`). The macro, sense-row and model testbenches simulate the schematic sense row. The sense-row figures are over four mismatch samples of eight amplifiers at each corner, with every split set on floating bitlines as precharge lets go and every offset found by bisection. A figure that misses its limit is listed in `signoff/pending` with its reason.
 
 | Figure | tt | ss_hot | ff_hot | sf_cold | fs_hot | Limit |
 |---|---|---|---|---|---|---|
 | Errors over the checkerboard, its inverse, a walking one and a warm reset | 0 | 0 | 0 | 0 | 0 | 0 |
-| Read access, CLK to the last Q (ns) | 1.56 | 2.51 | 1.27 | 1.92 | 2.05 | at most 4 |
+| Read access, CLK to the last Q (ns) | 1.39 | 2.23 | 1.09 | 1.75 | 1.82 | at most 4 |
 | Calibration, cycles from reset release to READY | 8 | 8 | 8 | 8 | 8 | at most 64 |
-| Supply current, alternating reads at 100 MHz (uA) | 350.3 | 304.3 | 433.5 | 299.8 | 326.2 | at most 250 at tt (not met) |
-| Standby current, clock stopped (uA) | 0.11 | 0.19 | 6.70 | 0.04 | 1.16 | at most 2 at ff_hot (stretch, not met) |
-| Nominal bitline split at SAE, largest (mV) | 95.4 | 76.7 | 90.1 | 72.0 | 84.8 | at most 150 |
-| Split at SAE on the amplifier inputs, least nominal (mV) | 58.6 | 46.9 | 42.3 | 46.4 | 53.1 | |
-| Same, derated to a 3-sigma weak cell (mV) | 50.7 | 39.0 | 38.3 | 37.4 | 45.6 | at least 25 |
-| Residual offset after trim, worst of 4 samples (mV) | 4.28 | 3.47 | 4.82 | 3.45 | 4.36 | at most 5 |
-| Pre-trim offset, worst of 4 samples (mV) | 13.0 | 13.6 | 24.4 | 13.5 | 13.3 | reported |
-| Trim range beyond the pre-trim offset, least (mV) | 6.7 | 2.3 | 10.5 | 2.3 | 6.9 | at least 0 |
-| Smallest forced split read correctly, worst (mV) | 4.7 | 4.0 | 5.2 | 3.9 | 4.8 | at most 20 |
+| Supply current, reads alternating words 0 and 31 at 100 MHz (uA) | 270.1 | 235.2 | 335.3 | 233.0 | 248.9 | at most 250 at tt (not met) |
+| Supply current, reads alternating words 0 and 1 (uA) | 250.5 | 217.2 | 311.2 | 215.9 | 230.7 | |
+| Standby current, clock stopped (uA) | 0.07 | 0.16 | 6.16 | 0.03 | 1.05 | at most 2 at ff_hot (stretch, not met) |
+| Nominal bitline split at SAE, largest (mV) | 138.8 | 110.9 | 130.3 | 107.4 | 127.0 | at most 150 |
+| Split at SAE, derated to a 3-sigma weak cell, least (mV) | 78.9 | 66.2 | 74.8 | 62.2 | 70.9 | at least 25 |
+| Residual offset after trim, worst of 4 samples (mV) | 3.08 | 1.91 | 4.32 | 1.84 | 1.92 | at most 5 |
+| Amplifiers more than 1 mV beyond half their own step | 1 | 0 | 1 | 0 | 0 | 0 (not met) |
+| Pre-trim offset, worst of 4 samples (mV) | 14.2 | 14.4 | 23.3 | 14.2 | 13.7 | reported |
+| Trim range beyond the pre-trim offset, least (mV) | 37.7 | 31.7 | 59.7 | 21.1 | 36.7 | at least 0 |
+| Smallest split read correctly, worst (mV) | 3.6 | 2.5 | 4.8 | 2.4 | 2.5 | at most 20 |
+| Trim step, mean over the amplifiers (mV) | 3.47 to 3.55 | 3.01 to 3.07 | 5.28 to 5.43 | 2.44 to 2.49 | 3.40 to 3.48 | |
+| Largest trim step over the mean, one amplifier | 1.20 | 1.18 | 1.25 | 1.19 | 1.21 | at most 2 |
 | Read noise margin at 1.08 V, least of 20 samples (mV) | 220.4 | 212.7 | 172.4 | 255.2 | 166.4 | at least 120 |
 | Storage nodes near mid-supply at power-up | 0 | 0 | 0 | 0 | 0 | 0 |
-| Trim step, one amplifier (mV) | 1.53 | 1.34 | 2.32 | 1.05 | 1.53 | |
-| Largest trim step over the mean | 1.24 | 1.23 | 1.18 | 1.26 | 1.24 | at most 2 |
-| Model access time against the transistors (%) | 6.1 | 6.7 | 2.9 | 5.0 | 8.4 | at most 10 |
-| Model read-error probability of a word at the design's SAE delay | 1.5e-107 | 7.1e-70 | 1.6e-214 | 4.8e-53 | 8.1e-99 | below 1e-6 (stretch) |
-| Offset left by a calibration at the other extreme, worst of 4 samples (mV) | 9.9 | 11.8 | 8.5 | | | at most 5 (stretch, not met) |
+| Model access time against the transistors (%) | 2.8 | 4.4 | 2.4 | 3.5 | 3.9 | at most 10 |
+| Model read-error probability of a word at the design's SAE delay | 9.7e-107 | 2.4e-69 | 3.4e-211 | 6.3e-53 | 4.0e-98 | below 1e-6 (stretch) |
+| Offset left by a calibration at the other extreme, worst of 4 samples (mV) | 13.7 | 15.7 | 9.6 | | | at most 5 (stretch, not met) |
+
+The sense-enable path testbench (`benches/path.sp`) runs the race between the SAE chain and the wordline path with mismatch on every device: the derated split at SAE is at least 28.9 mV over 20 samples at sf_cold and 35.1 mV over 20 samples with ff transistors at 1.08 V and 125 C, against 25 mV (`doc/failures/sense-enable-spread.rst`). The tile Monte Carlo gives a trim range of 5.19 sigma at ss transistors, 1.08 V and -40 C, where the step is smallest (`doc/tile_montecarlo.rst`).
+
+### Supply current by block
+
+The macro testbench feeds each block of the core from a supply pin of its own and reads each one's share over the reads of words 0 and 31, the larger window (CI run of 2abd2ee). The controller is not in the core's figure: with the activity of a read phase it draws a further 27.2 uA at typ (`doc/controller_flow.rst`), so the whole macro draws about 297 uA at tt against the 250 uA limit.
+
+| Block | tt | ss_hot | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| Sense row (uA) | 123.0 | 106.9 | 161.0 | 104.5 | 115.6 |
+| Control block: clock, precharge and equaliser drivers, column selects, SAE chain (uA) | 93.5 | 81.2 | 111.1 | 83.3 | 83.4 |
+| Input registers (uA) | 22.3 | 19.5 | 28.2 | 20.2 | 20.7 |
+| Column periphery: precharge, mux, write drivers (uA) | 15.9 | 14.0 | 14.0 | 11.6 | 14.6 |
+| Decoder and wordlines (uA) | 15.4 | 13.6 | 19.4 | 13.4 | 14.3 |
+| Array (uA) | 0.0 | 0.0 | 1.6 | 0.0 | 0.4 |
+| Core (uA) | 270.1 | 235.2 | 335.3 | 233.0 | 248.9 |
 
 The drawn sense row (`signoff/sense_row.toml`, extracted, at tt, ss_hot and ff_hot) still carries the previous amplifier's sizes, so its LVS against the resized schematic fails and stands in `signoff/pending` with the planted layout fault that LVS catches. Its own rows, run on its extraction, still pass. It covers 8,002 um2 (`doc/layout.rst`). The controller's testbench and reset test report 0 failures and 0 unknown outputs. Through the kit's OpenROAD flow the controller routes with no violation, with setup and hold slack of 0.146 and 0.414 ns at the slow corner and 0.552 and 0.143 ns at the fast corner, and draws 27.2 uA at typ in a read phase at 100 MHz, which the macro's supply-current figure does not include (`doc/controller_flow.rst`, flow run of 4c4d69b). The corner crossings are in `doc/crossings.rst`, the tile Monte Carlo in `doc/tile_montecarlo.rst`, the trim drift in `doc/trim_drift.rst` and the model in `doc/model.rst`.
 
-In the run of cdcf41a each macro run took 2,965 to 3,287 s of analysis time for its 200 cycles, each sense-row run 521 to 876 s and each model run about 270 to 290 s, while up to 8 simulations shared 8 cores. The whole sign-off of both configurations, faults included, took 451 CPU minutes of user time (summed over every process by `make test`) in the run of cb44bfe, which ended `SIGNOFF PASS` for the sense row and `SIGNOFF OPEN` for the macro (509 in the run of cdcf41a, in which the model bench stopped at ff_hot). That is far above the 180 CPU minutes that a 2-core CI machine allows, so it would not fit such a machine's 120 minutes (`doc/failures/macro-run-time.rst`, `doc/failures/sa-cal-run-time.rst`).
+In the run of 2abd2ee each macro run took 3,480 to 3,780 s of analysis time for its 209 cycles and each sense-row run about 465 s for its 31 cycles, while more simulations than cores shared the machine. The 20 sense-row runs took 155 CPU minutes of analysis against 208 in the run of 3d5e348, on a machine loaded with three more simulations, and a lone run at tt took 309 s against 754 to 870 s before. The whole sign-off of both configurations, faults included, took 433 CPU minutes of user time (summed over every process by `make test`), and the whole `.ci/run` 74 minutes. That is far above the 180 CPU minutes that a 2-core CI machine allows: the five macro runs carry 301 of them (`doc/failures/macro-run-time.rst`, `doc/failures/sa-cal-run-time.rst`).
 
 ## Setting up and running
 
@@ -101,7 +118,7 @@ The core registers CAL with A, D and WE at the rising edge of CLK, so a cycle is
 
 CAL rises as soon as RST_N is asserted and stays high until the search is done, so a write presented during reset never lands. The codes and READY change only at a falling edge of CLK, while the amplifiers are in reset. READY also drives the half-step input TH of every amplifier: the search decides at whole trim codes, and reads then take place half a step further on, which leaves at most half a step of offset. A pulse on RST_N at any time recalibrates without raising a wordline, so the array keeps its data. Use it after a large change of temperature or supply, because the trim step follows the input pair's overdrive and a code found cold is too weak hot.
 
-In a read the wordline ends just after sense enable, which comes about 70 ps after the wordline rises at tt, so the selected bitlines split by about 100 mV at sense enable instead of swinging to ground. Calibrating cold and reading hot leaves up to 11.8 mV of offset (`doc/trim_drift.rst`).
+In a read the wordline ends just after sense enable, which comes about 90 ps after the wordline rises at tt (62 to 139 ps over the corners in the timing testbench of the CI run of 2abd2ee), so the selected bitlines split by at most about 140 mV at sense enable instead of swinging to ground. Calibrating cold and reading hot leaves up to 15.7 mV of offset (`doc/trim_drift.rst`).
 
 ## Layout of the repository
 
