@@ -21,7 +21,7 @@ The datasheet is `doc/datasheet.rst`, with its plots drawn by `make plots` from 
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` in a fresh clone of commit 2abd2ee with an empty HOME, on 8 cores, while three other simulations shared the machine. That run ended `SIGNOFF OPEN` for the sense row and `SIGNOFF FAIL` for the macro, only because the planted trim-weighting fault no longer applied to the resized amplifier's schematic. The fault was retargeted in the next commit, and `signoff run signoff/arnica.toml --only faults` then caught it at every corner. The macro testbench integrates with Gear (`doc/failures/macro-trapezoidal-ringing.rst`). The macro, sense-row and model testbenches simulate the schematic sense row. The sense-row figures are over four mismatch samples of eight amplifiers at each corner, with every split set on floating bitlines as precharge lets go and every offset found by bisection. A figure that misses its limit is listed in `signoff/pending` with its reason.
+Every figure below comes from one run of `.ci/run` in a fresh clone of commit 2abd2ee with an empty HOME, on 8 cores, while three other simulations shared the machine. That run ended `SIGNOFF OPEN` for the sense row and `SIGNOFF FAIL` for the macro, only because the planted trim-weighting fault no longer applied to the resized amplifier's schematic. The fault was retargeted in the next commit. In a run of `signoff run signoff/arnica.toml --only faults` on that commit the patched schematic failed `trim_monotonic` at all five corners (one code each); that run was stopped before its rerun of the clean testbenches finished, so its verdict was not read. The macro testbench integrates with Gear (`doc/failures/macro-trapezoidal-ringing.rst`). The macro, sense-row and model testbenches simulate the schematic sense row. The sense-row figures are over four mismatch samples of eight amplifiers at each corner, with every split set on floating bitlines as precharge lets go and every offset found by bisection. A figure that misses its limit is listed in `signoff/pending` with its reason.
 
 | Figure | tt | ss_hot | ff_hot | sf_cold | fs_hot | Limit |
 |---|---|---|---|---|---|---|
