@@ -87,7 +87,7 @@ The diagram is drawn, not simulated. The simulated read below comes from the mac
 Characteristics
 ---------------
 
-Every figure below comes from one run of ``.ci/run`` in a fresh clone of commit 2abd2ee with an empty HOME, the resized sense amplifier. The supply current is the core's, for reads alternating words 0 and 31 (250.5 uA at tt for words 0 and 1); the controller adds 27.2 uA at typ (*Calibration controller*). The trim step is that of one amplifier from the trim testbench. The source column says whether a figure is simulated on the schematic, on the extracted layout or predicted by the model. The macro and sense-row testbenches simulate the schematic sense row with estimated wire loads, because the extracted row has not yet been run in them. Sense-row figures are taken over 4 mismatch samples of 8 amplifiers at each corner, and the read noise margin over 20 samples of the cell.
+Every figure below comes from one run of ``.ci/run`` in a fresh clone of commit 2abd2ee with an empty HOME, the resized sense amplifier. The supply current is the core's, for reads alternating words 0 and 31 (250.5 uA at tt for words 0 and 1); the controller adds 27.2 uA at typ (*Calibration controller*). The trim step is that of one amplifier from the trim testbench. The source column says whether a figure is simulated on the schematic, on the extracted layout or predicted by the model. The macro and sense-row testbenches simulate the schematic sense row with estimated wire loads, because the drawn row keeps the previous amplifier's sizes. Sense-row figures are taken over 4 mismatch samples of 8 amplifiers at each corner, and the read noise margin over 20 samples of the cell.
 
 .. list-table::
    :header-rows: 1
@@ -164,7 +164,7 @@ Every figure below comes from one run of ``.ci/run`` in a fresh clone of commit 
      - 13.7
      - reported
      - schematic
-   * - Offset after calibration, worst (mV)
+   * - Offset after calibration, column 0, worst (mV)
      - 3.08
      - 1.91
      - 4.32
@@ -251,7 +251,7 @@ What is not met or not run
 - One amplifier at tt and one at ff_hot end more than 1 mV beyond half their own trim step, because the half step that TH adds is about 0.6 of the weight-1 step (*Residual beyond half a step at ff_hot*).
 - The drawn sense row keeps the previous amplifier's sizes, so it no longer matches the schematic in LVS.
 - The standby current at ff_hot is 6.16 uA against the stretch goal of 2 uA.
-- The extracted sense row has not been run in the macro and calibration testbenches, so the figures above are on the schematic row. The drawn row is 1.7 times slower from SAE to Q.
+- The figures above are on the schematic row. With the drawn row, which keeps the previous amplifier, the macro fails the supply-current limit by a far wider margin. The drawn row is 1.7 times slower from SAE to Q.
 - The calibration at one extreme of supply and temperature leaves up to 15.7 mV at the other, against the stretch goal of 5 mV. Recalibrate after such a change.
 - The macro runs without mismatch in CI. With mismatch on every device at two seeds at ss_hot and fs_hot (outside CI, see the README) every run that ran to the end read 0 errors, and one run that the trapezoidal method had stopped ran through with Gear.
 - The model leaves out the kickback of the amplifiers onto the bitlines, so its split at SAE is larger than the macro's.

@@ -228,3 +228,8 @@ A clean-clone CI run of the macro with its drawn sense row, and a reading of the
      - serious
      - The controller's Q inputs are held while it does not search, and its clock tree is built on the gated clock alone (``doc/failures/controller-read-current.rst``).
      - The project row ``ctrl_read_current`` (``ctrl_flow``, activity of a read phase from a simulation of the routed netlist, typical Liberty), at most 40 uA: 27.2 uA in the CI run of 2abd2ee. The datasheet gives the total of core and controller, about 297 uA at tt, which is not within 250 uA.
+   * - W12
+     - The documents called the drawn row not run in the macro, and said calibration cancels the offset of either column.
+     - minor
+     - Corrected: the drawn row fails the supply current more widely; the offset figures are column 0's.
+     - None: documents only.

@@ -21,7 +21,7 @@ The datasheet is `doc/datasheet.rst`, with its plots drawn by `make plots` from 
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` in a fresh clone of commit 2abd2ee with an empty HOME, on 8 cores, while three other simulations shared the machine. That run ended `SIGNOFF OPEN` for the sense row and `SIGNOFF FAIL` for the macro, only because the planted trim-weighting fault no longer applied to the resized amplifier's schematic. The fault was retargeted in the next commit. In a run of `signoff run signoff/arnica.toml --only faults` on that commit the patched schematic failed `trim_monotonic` at all five corners (one code each); that run was stopped before its rerun of the clean testbenches finished, so its verdict was not read. The macro testbench integrates with Gear (`doc/failures/macro-trapezoidal-ringing.rst`). The macro, sense-row and model testbenches simulate the schematic sense row. The sense-row figures are over four mismatch samples of eight amplifiers at each corner, with every split set on floating bitlines as precharge lets go and every offset found by bisection. A figure that misses its limit is listed in `signoff/pending` with its reason.
+Every figure below comes from one run of `.ci/run` in a fresh clone of commit 2abd2ee with an empty HOME, on 8 cores, while three other simulations shared the machine. That run ended `SIGNOFF OPEN` for the sense row and `SIGNOFF FAIL` for the macro, only because the planted trim-weighting fault no longer applied to the resized amplifier's schematic. The fault was retargeted in the next commit. In a run of `signoff run signoff/arnica.toml --only faults` on that commit the patched schematic failed `trim_monotonic` at all five corners (one code each); that run was stopped before its rerun of the clean testbenches finished, so its verdict was not read. The macro testbench integrates with Gear (`doc/failures/macro-trapezoidal-ringing.rst`). The macro, sense-row and model testbenches simulate the schematic sense row. With the drawn row the macro fails the supply-current limit by a far wider margin. The sense-row figures are over four mismatch samples of eight amplifiers at each corner, with every split set on floating bitlines as precharge lets go and every offset found by bisection. A figure that misses its limit is listed in `signoff/pending` with its reason.
 
 | Figure | tt | ss_hot | ff_hot | sf_cold | fs_hot | Limit |
 |---|---|---|---|---|---|---|
@@ -114,7 +114,7 @@ Two of the sampled runs ended with the measurement's error "read-current probes 
 | Q[7:0] | output | Read data, held until the next read. |
 | READY | output | High once calibration is done. Accesses before it are ignored. |
 
-The core registers CAL with A, D and WE at the rising edge of CLK, so a cycle is wholly a calibration cycle or wholly an access. In a calibration cycle no wordline rises, no write driver acts and the mux selects column 0, while precharge and the equaliser let go as in a read, so the cycle is a read of a zero split and the search cancels the offset that a read meets. The controller samples Q and launches the next trial code at the falling edge of CLK, so a code has half a cycle to settle before the amplifier fires.
+The core registers CAL with A, D and WE at the rising edge of CLK, so a cycle is wholly a calibration cycle or wholly an access. In a calibration cycle no wordline rises, no write driver acts and the mux selects column 0, while precharge and the equaliser let go as in a read, so the cycle is a read of a zero split and the search cancels the offset that a read of column 0 meets. Reads of column 1 keep that column's own mismatch, and the offset figures are column 0's. The controller samples Q and launches the next trial code at the falling edge of CLK, so a code has half a cycle to settle before the amplifier fires.
 
 CAL rises as soon as RST_N is asserted and stays high until the search is done, so a write presented during reset never lands. The codes and READY change only at a falling edge of CLK, while the amplifiers are in reset. READY also drives the half-step input TH of every amplifier: the search decides at whole trim codes, and reads then take place half a step further on, which leaves at most half a step of offset. A pulse on RST_N at any time recalibrates without raising a wordline, so the array keeps its data. Use it after a large change of temperature or supply, because the trim step follows the input pair's overdrive and a code found cold is too weak hot.
 
